@@ -1,0 +1,26 @@
+# ------------------------------------------------------------------------------
+# Makefile  Netlists, benches and sign-off of yuctsense
+# ------------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+BUILD    := build
+CELLS    := ts_ref ts_trim ts_ldo ts_ring ts_outbuf
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KITLIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+CORNER ?= tt
+VDD    ?= 1.8
+TEMP   ?= 27
+
+.PHONY: netlist tb testmode check unit signoff cosim layout drc lvs pex model flow trim
+
+# ---------------------------------------------------------------- netlists
+netlist: $(CELLS:%=$(BUILD)/cells/%.spice)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit.
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(BUILD)/cells $(BUILD)/xschem-home/.xschem
+	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD)/cells) $< > $(BUILD)/cells/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/cells/$*.log; echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+	@! grep -qi 'symbol not found\|error' $(BUILD)/cells/$*.log || { cat $(BUILD)/cells/$*.log; rm -f $@; exit 1; }
