@@ -24,3 +24,26 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD)/cells) $< > $(BUILD)/cells/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/cells/$*.log; echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 	@! grep -qi 'symbol not found\|error' $(BUILD)/cells/$*.log || { cat $(BUILD)/cells/$*.log; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- one condition
+tb: netlist
+	tclsh benches/tb.tcl macro $(CORNER) $(VDD) $(TEMP)
+
+testmode: netlist cosim
+	tclsh benches/tb.tcl testmode $(CORNER) $(VDD) $(TEMP)
+
+# ---------------------------------------------------------------- tests and sign-off
+unit:
+	tclsh tests/run.tcl
+
+signoff: netlist cosim
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+check: unit signoff
+
+# ---------------------------------------------------------------- parts not built yet
+layout drc lvs pex model flow trim:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

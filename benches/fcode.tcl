@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------
+# fcode.tcl  Frequency code search of the first insertion
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] post lib.tcl]
+source [file join [file dirname [info script]] .. trim trim.tcl]
+
+set nominal 5.0e6
+set root [pwd]
+
+# ---------------------------------------------------------------- one read
+# A read is the macro bench at another code, on this corner's header and
+# netlist, in a deck of its own.
+proc read_at {code} {
+    global root
+    set channel [open [file join $root benches macro.sp] r]
+    set deck [read $channel]
+    close $channel
+    if {![regsub {ts_drive code=10} $deck "ts_drive code=$code" deck]} {
+        error "fcode: the macro deck sets no code"
+    }
+    set deck [string map [list \
+        ".include lib/" ".include $root/benches/lib/" \
+        ".include ../" ".include $root/" \
+        "wrdata fout.txt" "wrdata fout_$code.txt"] $deck]
+    set lines [split $deck \n]
+    set text [join [list [lindex $lines 0] \
+        ".include [setting HEADER]" ".include [setting NETLIST]" \
+        {*}[lrange $lines 1 end] .end] \n]
+    set path [run_file read_$code.sp]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    set log [run_file read_$code.log]
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        error "fcode: ngspice failed at code $code: $message"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {[regexp -line {^\s*(Error|ERROR)\b.*$} $output line]} {
+        error "fcode: ngspice at code $code: $line"
+    }
+    lassign [waveform fout_$code.txt] times values
+    return [measure::frequency $times $values [expr {[setting VDD] / 2.0}] 3e-6 5e-6]
+}
+
+# ---------------------------------------------------------------- search
+set first [read_at 10]
+set code [trim::frequency_code $first $nominal]
+set check [expr {$code == 10 ? $first : [read_at $code]}]
+set other [trim::neighbour $code $check $nominal]
+set chosen $code
+set frequency $check
+if {$other != $code} {
+    set otherFrequency [read_at $other]
+    set chosen [trim::better_code $nominal $code $check $other $otherFrequency]
+    if {$chosen == $other} {
+        set frequency $otherFrequency
+    }
+}
+
+measure::figure read_mhz [expr {$first / 1e6}]
+measure::figure code $chosen
+measure::figure f25_mhz [expr {$frequency / 1e6}]
+measure::figure f25_error_pct [expr {100.0 * abs($frequency - $nominal) / $nominal}]

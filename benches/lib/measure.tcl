@@ -1,0 +1,270 @@
+# ------------------------------------------------------------------------------
+# measure.tcl  Waveform measurements for the yuctsense benches
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval measure {
+    namespace export read_table column crossings frequency periods settle_time \
+        first_crossing average sliding_mean overshoot margin_from_overshoot \
+        margin_from_loop figure
+}
+
+# ---------------------------------------------------------------- reading
+# ngspice's wrdata writes an x column before every vector, so a file of n
+# vectors has 2n columns. Every row must hold the same count of numbers.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set channel [open $path r]
+    set rows {}
+    set width -1
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] in {# *}} {
+            continue
+        }
+        set row {}
+        foreach word [regexp -all -inline {\S+} $line] {
+            if {![string is double -strict $word]} {
+                close $channel
+                error "measure: $path line $number: '$word' is not a number"
+            }
+            lappend row [expr {double($word)}]
+        }
+        if {$width < 0} {
+            set width [llength $row]
+        } elseif {[llength $row] != $width} {
+            close $channel
+            error "measure: $path line $number: [llength $row] columns, expected $width"
+        }
+        lappend rows $row
+    }
+    close $channel
+    if {[llength $rows] < 2} {
+        error "measure: $path holds fewer than two rows"
+    }
+    return $rows
+}
+
+proc measure::column {rows index} {
+    set values {}
+    foreach row $rows {
+        if {$index >= [llength $row]} {
+            error "measure: no column $index"
+        }
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# ---------------------------------------------------------------- edges
+# Crossing times of level, linearly interpolated, for edge rise or fall.
+proc measure::crossings {times values level {edge rise}} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not '$edge'"
+    }
+    set found {}
+    set previousTime [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time < $previousTime} {
+            error "measure: time runs backwards at $time"
+        }
+        set up [expr {$previous < $level && $value >= $level}]
+        set down [expr {$previous > $level && $value <= $level}]
+        if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+            set share [expr {($level - $previous) / ($value - $previous)}]
+            lappend found [expr {$previousTime + $share * ($time - $previousTime)}]
+        }
+        set previousTime $time
+        set previous $value
+    }
+    return $found
+}
+
+proc measure::first_crossing {times values level {edge rise}} {
+    set found [crossings $times $values $level $edge]
+    if {[llength $found] == 0} {
+        error "measure: the signal never crosses $level ($edge)"
+    }
+    return [lindex $found 0]
+}
+
+# Mean frequency over whole periods between the first and last rising edge
+# inside the window.
+proc measure::frequency {times values level from to {least 3}} {
+    set inside {}
+    foreach time [crossings $times $values $level rise] {
+        if {$time >= $from && $time <= $to} {
+            lappend inside $time
+        }
+    }
+    if {[llength $inside] < $least} {
+        error "measure: [llength $inside] rising edges between $from and $to, fewer than $least"
+    }
+    set span [expr {[lindex $inside end] - [lindex $inside 0]}]
+    return [expr {([llength $inside] - 1) / $span}]
+}
+
+# Pairs {time frequency}, one for each period, stamped at its end.
+proc measure::periods {times values level} {
+    set edges [crossings $times $values $level rise]
+    set found {}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        lappend found [list $stop [expr {1.0 / ($stop - $start)}]]
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------- settling
+# Time after start from which every value stays within tolerance (a share)
+# of final. Zero when the signal is already settled at start.
+proc measure::settle_time {times values final tolerance start} {
+    if {$final == 0} {
+        error "measure: a final value of zero has no relative band"
+    }
+    set band [expr {abs($final) * $tolerance}]
+    set last -1
+    set index 0
+    foreach value $values {
+        if {abs($value - $final) > $band} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last < 0} {
+        return 0.0
+    }
+    if {$last == [llength $values] - 1} {
+        error "measure: the signal is outside the band at the end of the run"
+    }
+    # The signal is back in the band from the sample after the last one outside it.
+    return [expr {max(0.0, [lindex $times [expr {$last + 1}]] - $start)}]
+}
+
+# ---------------------------------------------------------------- averages
+# Time average by the trapezoid rule between from and to, both inside the run.
+proc measure::average {times values from to} {
+    if {$to <= $from} {
+        error "measure: an empty window from $from to $to"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "measure: the window $from to $to lies outside the run"
+    }
+    set area 0.0
+    set previousTime [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set start [expr {max($previousTime, $from)}]
+        set stop [expr {min($time, $to)}]
+        if {$stop > $start && $time > $previousTime} {
+            set slope [expr {($value - $previous) / ($time - $previousTime)}]
+            set first [expr {$previous + $slope * ($start - $previousTime)}]
+            set last [expr {$previous + $slope * ($stop - $previousTime)}]
+            set area [expr {$area + 0.5 * ($first + $last) * ($stop - $start)}]
+        }
+        set previousTime $time
+        set previous $value
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# The signal averaged over a sliding window, on a uniform grid of step.
+# A window of one ring period takes out the ring's own ripple.
+proc measure::sliding_mean {times values window step} {
+    set grid {}
+    set smooth {}
+    set start [expr {[lindex $times 0] + $window}]
+    set count [expr {int(([lindex $times end] - $start) / $step)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$start + $index * $step}]
+        lappend grid $time
+        lappend smooth [average $times $values [expr {$time - $window}] $time]
+    }
+    return [list $grid $smooth]
+}
+
+# ---------------------------------------------------------------- loop stability
+# Peak overshoot of a step as a share of the step, from the value before
+# the step and the settled value after it.
+proc measure::overshoot {times values before after from} {
+    set step [expr {$after - $before}]
+    if {abs($step) < 1e-12} {
+        error "measure: the step has no height"
+    }
+    set peak 0.0
+    foreach time $times value $values {
+        if {$time >= $from} {
+            set peak [expr {max($peak, ($value - $after) / $step)}]
+        }
+    }
+    return $peak
+}
+
+# Phase margin of a second-order loop that gives this overshoot: the damping
+# from the overshoot, then the margin from the damping. Zero overshoot means
+# a damping of one or more, so the margin returned (76.3 deg) is a lower bound.
+proc measure::margin_from_overshoot {overshoot} {
+    if {$overshoot < 0 || $overshoot >= 1} {
+        error "measure: overshoot $overshoot is outside 0 to 1"
+    }
+    set pi [expr {acos(-1)}]
+    if {$overshoot == 0} {
+        set zeta 1.0
+    } else {
+        set logarithm [expr {log($overshoot)}]
+        set zeta [expr {-$logarithm / sqrt($pi * $pi + $logarithm * $logarithm)}]
+        set zeta [expr {min($zeta, 1.0)}]
+    }
+    set root [expr {sqrt(sqrt(1 + 4 * pow($zeta, 4)) - 2 * $zeta * $zeta)}]
+    return [expr {atan(2 * $zeta / $root) * 180 / $pi}]
+}
+
+# Phase margin from an open-loop response: frequencies, gain in dB and phase
+# in degrees of the loop gain. The phase is unwrapped from its first point.
+proc measure::margin_from_loop {frequencies gains phases} {
+    if {[llength $frequencies] != [llength $gains] || [llength $gains] != [llength $phases]} {
+        error "measure: the loop response has columns of unequal length"
+    }
+    if {[lindex $gains 0] <= 0} {
+        error "measure: the loop gain starts below 0 dB"
+    }
+    set unwrapped {}
+    set offset 0.0
+    set previous [lindex $phases 0]
+    foreach phase $phases {
+        while {$phase + $offset - $previous > 180} { set offset [expr {$offset - 360}] }
+        while {$phase + $offset - $previous < -180} { set offset [expr {$offset + 360}] }
+        set previous [expr {$phase + $offset}]
+        lappend unwrapped $previous
+    }
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
+            g0 [lrange $gains 0 end-1] g1 [lrange $gains 1 end] \
+            p0 [lrange $unwrapped 0 end-1] p1 [lrange $unwrapped 1 end] {
+        if {$g0 > 0 && $g1 <= 0} {
+            set share [expr {$g0 / ($g0 - $g1)}]
+            set phase [expr {$p0 + $share * ($p1 - $p0)}]
+            # Margin is 180 deg less the phase lost from DC (0 or 180 deg, whatever the loop's sign).
+            set reference [expr {180.0 * round([lindex $unwrapped 0] / 180.0)}]
+            return [expr {180 - abs($phase - $reference)}]
+        }
+    }
+    error "measure: the loop gain never falls through 0 dB"
+}
+
+# ---------------------------------------------------------------- output
+proc measure::figure {name value} {
+    if {![string is double -strict $value] || $value != $value} {
+        error "measure: figure $name has no number: '$value'"
+    }
+    puts [format "%s = %.6e" $name $value]
+}
+
+package provide measure 1.0

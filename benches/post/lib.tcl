@@ -1,0 +1,22 @@
+# ------------------------------------------------------------------------------
+# lib.tcl  Shared set-up of the bench post scripts
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. lib measure.tcl]
+
+proc setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)]} {
+        error "post: SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc run_file {name} {
+    return [file join [setting DIR] $name]
+}
+
+# Times and one column of a wrdata file, the column counted from 1.
+proc waveform {name {index 1}} {
+    set rows [measure::read_table [run_file $name]]
+    return [list [measure::column $rows 0] [measure::column $rows $index]]
+}

@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------------------
+# macro.tcl  Frequency of fout from 3 to 5 us
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib.tcl]
+
+lassign [waveform fout.txt] times values
+set frequency [measure::frequency $times $values [expr {[setting VDD] / 2.0}] 3e-6 5e-6]
+measure::figure freq_mhz [expr {$frequency / 1e6}]

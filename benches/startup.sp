@@ -1,0 +1,23 @@
+* startup.sp  Frequency settling from zero state after a VDD ramp
+* ------------------------------------------------------------------------------
+
+.include lib/drive.sp
+.include ../spice/yuctsense.spice
+
+* ---------------------------------------------------------------- supply ramp
+* vref is the chip's reference, which rises with VDD.
+vsupply vdd     0 pwl(0 0 {tramp} {vdd})
+vrefsrc vrefsrc 0 pwl(0 0 {tramp} {vref})
+xdrive  vdd vrefsrc vref code0 code1 code2 code3 code4 ts_drive code=10
+
+* ---------------------------------------------------------------- macro and load
+xdut  vdd 0 vref code0 code1 code2 code3 code4 fout yuctsense
+xload vdd fout ts_load
+
+.tran 1n {tramp + 30u} 0 5n uic
+
+.control
+run
+set wr_singlescale
+wrdata startup.txt v(fout) v(vdd)
+.endc

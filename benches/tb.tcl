@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# tb.tcl  One bench at one condition, outside sign-off
+# ------------------------------------------------------------------------------
+
+# Usage: tclsh benches/tb.tcl BENCH CORNER VDD TEMP
+# The deck gets the kit's models, the cell netlists and the conditions that
+# sign-off would give it, and its post script prints the figures.
+
+lassign $argv bench corner vdd temp
+if {[llength $argv] != 4} {
+    error "usage: tclsh benches/tb.tcl BENCH CORNER VDD TEMP"
+}
+set root [pwd]
+set kit $::env(PDK_ROOT)/sky130A
+set folder [file join $root build tb $bench-$corner-$vdd-$temp]
+file mkdir $folder
+
+set channel [open [file join $root benches $bench.sp] r]
+set lines [split [read $channel] \n]
+close $channel
+
+# ---------------------------------------------------------------- deck
+set header [list \
+    ".lib $kit/libs.tech/combined/sky130.lib.spice $corner" \
+    ".include $kit/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
+    ".temp $temp" \
+    ".param vdd=$vdd vref=1.2 tramp=1e-6"]
+foreach netlist [lsort [glob [file join $root build cells *.spice]]] {
+    lappend header ".include $netlist"
+}
+set body [string map [list ".include lib/" ".include $root/benches/lib/" ".include ../" ".include $root/" \
+    "\$ROOT" $root] [join [lrange $lines 1 end] \n]]
+set channel [open [file join $folder tb.sp] w]
+puts $channel [join [list [lindex $lines 0] {*}$header $body .end] \n]
+close $channel
+
+set channel [open [file join $folder .spiceinit] w]
+puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+close $channel
+
+# ---------------------------------------------------------------- run
+cd $folder
+if {[catch {exec ngspice -b tb.sp > tb.log 2>@1} message]} {
+    error "tb: ngspice failed, see $folder/tb.log"
+}
+cd $root
+set post [file join $root benches post $bench.tcl]
+if {[file exists $post]} {
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) $vdd
+    set ::env(SIGNOFF_TEMP) $temp
+    puts [exec tclsh $post]
+} else {
+    puts [exec grep -E {^[a-z_0-9]+ += } [file join $folder tb.log]]
+}

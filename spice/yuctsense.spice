@@ -1,0 +1,23 @@
+* yuctsense.spice  Top level of the temperature-to-frequency macro
+* ------------------------------------------------------------------------------
+
+.subckt yuctsense vdd vss vref code0 code1 code2 code3 code4 fout
+
+* ---------------------------------------------------------------- blocks
+xref  vdd vss vbp vbc vbn                                ts_ref
+xtrim vdd vss vbp vbc code0 code1 code2 code3 code4 iring ts_trim
+xldo  vdd vss vref vreg vbn vreg                         ts_ldo
+xring vreg vss iring ring                                ts_ring
+xout  vreg vdd vss ring fout                             ts_outbuf
+
+* ---------------------------------------------------------------- estimated wire loads
+* Removed once the core is drawn and its extraction carries the real wiring.
+cwire_vbp   vbp   vss 8f
+cwire_vbc   vbc   vss 8f
+cwire_vbn   vbn   vss 6f
+cwire_iring iring vss 5f
+cwire_ring  ring  vss 3f
+cwire_vreg  vreg  vss 10f
+cwire_fout  fout  vss 4f
+
+.ends yuctsense

@@ -1,0 +1,243 @@
+# ------------------------------------------------------------------------------
+# measure.test  Known-answer cases of the bench measurements
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches lib measure.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+# ---------------------------------------------------------------- signals
+proc sine {frequency span step {phase 0.3}} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    for {set index 0} {$index * $step <= $span} {incr index} {
+        set time [expr {$index * $step}]
+        lappend times $time
+        lappend values [expr {0.6 + 0.6 * sin(2 * $pi * $frequency * $time + $phase)}]
+    }
+    return [list $times $values]
+}
+
+proc pulse {period high span step} {
+    set times {}
+    set values {}
+    set perPeriod [expr {round($period / $step)}]
+    set perHigh [expr {round($high / $step)}]
+    for {set index 0} {$index * $step <= $span} {incr index} {
+        lappend times [expr {$index * $step}]
+        lappend values [expr {$index % $perPeriod < $perHigh ? 1.8 : 0.0}]
+    }
+    return [list $times $values]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= abs($expected) * $tolerance}
+}
+
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {abs($actual - $value) <= abs($value) * $tolerance}
+}}}
+
+# ---------------------------------------------------------------- frequency
+test frequency-sine {5 MHz sine read to 0.1 %} -body {
+    lassign [sine 5e6 4e-6 1e-10] times values
+    measure::frequency $times $values 0.6 0.5e-6 4e-6
+} -match near -result {5e6 1e-3}
+
+test frequency-slow {0.8 MHz pulse read to 0.1 %} -body {
+    lassign [pulse 1.25e-6 0.4e-6 20e-6 1e-9] times values
+    measure::frequency $times $values 0.9 1e-6 20e-6
+} -match near -result {0.8e6 1e-3}
+
+test frequency-window {edges outside the window are not counted} -body {
+    lassign [pulse 200e-9 100e-9 4e-6 1e-9] times values
+    measure::frequency $times $values 0.9 1.05e-6 2.05e-6
+} -match near -result {5e6 1e-3}
+
+test frequency-too-few {a stopped signal fails} -body {
+    lassign [pulse 10e-6 5e-6 4e-6 1e-9] times values
+    measure::frequency $times $values 0.9 0 4e-6
+} -returnCodes error -match glob -result {*fewer than 3*}
+
+test frequency-flat {a flat signal fails} -body {
+    measure::frequency {0 1e-9 2e-9} {1.2 1.2 1.2} 0.6 0 2e-9
+} -returnCodes error -match glob -result {*rising edges*}
+
+# ---------------------------------------------------------------- edges
+test crossings-rise {rising edges of a 30 % duty pulse} -body {
+    lassign [pulse 100e-9 30e-9 350e-9 1e-9] times values
+    lmap time [measure::crossings $times $values 0.9 rise] {expr {round($time * 1e9)}}
+} -result {100 200 300}
+
+test crossings-fall {falling edges are not the rising ones} -body {
+    lassign [pulse 100e-9 30e-9 350e-9 1e-9] times values
+    lmap time [measure::crossings $times $values 0.9 fall] {expr {round($time * 1e9)}}
+} -result {30 130 230 330}
+
+test crossings-interpolated {a crossing between samples is interpolated} -body {
+    measure::crossings {0 1 2} {0.0 1.0 2.0} 1.5 rise
+} -result {1.5}
+
+test crossings-backwards {time running backwards fails} -body {
+    measure::crossings {0 2 1} {0.0 1.0 2.0} 0.5 rise
+} -returnCodes error -match glob -result {*backwards*}
+
+test crossings-edge-name {an unknown edge fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test periods-pulse {each period of a 4 MHz pulse} -body {
+    lassign [pulse 250e-9 125e-9 1.2e-6 1e-9] times values
+    lmap pair [measure::periods $times $values 0.9] {expr {round([lindex $pair 1] / 1e3)}}
+} -result {4000 4000 4000}
+
+# ---------------------------------------------------------------- settling
+test settle-exponential {first-order approach to 1 % takes tau ln 100} -body {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 20000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        lappend times $time
+        lappend values [expr {$time < 1e-6 ? 0.0 : 2.0 * (1 - exp(-($time - 1e-6) / 2e-6))}]
+    }
+    measure::settle_time $times $values 2.0 0.01 1e-6
+} -match near -result {9.2103e-6 1e-3}
+
+test settle-falling {an approach from above settles the same way} -body {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 20000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        lappend times $time
+        lappend values [expr {1.0 + exp(-$time / 1e-6)}]
+    }
+    measure::settle_time $times $values 1.0 0.01 0
+} -match near -result {4.6052e-6 1e-3}
+
+test settle-already {a settled signal gives zero} -body {
+    measure::settle_time {0 1 2} {1.0 1.001 0.999} 1.0 0.01 0
+} -result 0.0
+
+test settle-never {a signal outside the band at the end fails} -body {
+    measure::settle_time {0 1 2} {0.0 0.5 0.8} 1.0 0.01 0
+} -returnCodes error -match glob -result {*end of the run*}
+
+# ---------------------------------------------------------------- averages
+test average-pulse {a 25 % duty pulse of 1.8 V averages 0.45 V over whole periods} -body {
+    lassign [pulse 200e-9 50e-9 2e-6 1e-10] times values
+    measure::average $times $values 0.4e-6 1.4e-6
+} -match near -result {0.45 2e-3}
+
+test average-ramp {a ramp averages to its midpoint} -body {
+    measure::average {0 1 2 3 4} {0 1 2 3 4} 1.5 3.5
+} -match near -result {2.5 1e-9}
+
+test average-outside {a window outside the run fails} -body {
+    measure::average {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {*outside the run*}
+
+test average-empty {an empty window fails} -body {
+    measure::average {0 1 2} {0 1 2} 1 1
+} -returnCodes error -match glob -result {*empty window*}
+
+test sliding-ripple {a window of one period takes out the ripple} -body {
+    lassign [sine 10e6 2e-6 1e-9] times values
+    lassign [measure::sliding_mean $times $values 100e-9 50e-9] grid smooth
+    expr {max(abs([tcl::mathfunc::max {*}$smooth] - 0.6), abs([tcl::mathfunc::min {*}$smooth] - 0.6)) < 1e-3}
+} -result 1
+
+# ---------------------------------------------------------------- loop stability
+test margin-zeta-half {16.3 % overshoot is a damping of 0.5, 51.8 deg} -body {
+    measure::margin_from_overshoot 0.163
+} -match near -result {51.8 5e-3}
+
+test margin-zeta-07 {4.6 % overshoot is a damping of 0.7, 65.2 deg} -body {
+    measure::margin_from_overshoot 0.046
+} -match near -result {65.2 5e-3}
+
+test margin-order {more overshoot is less margin} -body {
+    expr {[measure::margin_from_overshoot 0.30] < [measure::margin_from_overshoot 0.05]}
+} -result 1
+
+test margin-none {no overshoot gives the bound for critical damping} -body {
+    measure::margin_from_overshoot 0.0
+} -match near -result {76.35 1e-3}
+
+test margin-bad {an overshoot of 1 or more fails} -body {
+    measure::margin_from_overshoot 1.2
+} -returnCodes error -match glob -result {*outside*}
+
+test overshoot-step {a step from 1.0 to 1.2 peaking at 1.23} -body {
+    measure::overshoot {0 1 2 3 4} {1.0 1.0 1.23 1.19 1.2} 1.0 1.2 1
+} -match near -result {0.15 1e-6}
+
+test overshoot-down {a falling step that undershoots is overshoot too} -body {
+    measure::overshoot {0 1 2 3} {1.2 1.2 0.97 1.0} 1.2 1.0 1
+} -match near -result {0.15 1e-6}
+
+test overshoot-flat {a step of no height fails} -body {
+    measure::overshoot {0 1} {1.0 1.0} 1.0 1.0 0
+} -returnCodes error -match glob -result {*no height*}
+
+proc two_pole {gain first second frequencies} {
+    set gains {}
+    set phases {}
+    set pi [expr {acos(-1)}]
+    foreach frequency $frequencies {
+        set a [expr {$frequency / $first}]
+        set b [expr {$frequency / $second}]
+        lappend gains [expr {20 * log10($gain / sqrt((1 + $a * $a) * (1 + $b * $b)))}]
+        lappend phases [expr {-(atan($a) + atan($b)) * 180 / $pi}]
+    }
+    return [list $gains $phases]
+}
+
+test loop-two-pole {a two-pole loop with a known margin} -body {
+    set frequencies {}
+    for {set step 0} {$step <= 800} {incr step} {
+        lappend frequencies [expr {pow(10, 1 + $step / 100.0)}]
+    }
+    lassign [two_pole 1000 1e3 1e6 $frequencies] gains phases
+    # Unity gain lies at 786 kHz, where the phase is -128.2 deg.
+    measure::margin_from_loop $frequencies $gains $phases
+} -match near -result {51.8 1e-2}
+
+test loop-inverted {a loop read with its sign inverted has the same margin} -body {
+    set frequencies {}
+    for {set step 0} {$step <= 800} {incr step} {
+        lappend frequencies [expr {pow(10, 1 + $step / 100.0)}]
+    }
+    lassign [two_pole 1000 1e3 1e6 $frequencies] gains phases
+    measure::margin_from_loop $frequencies $gains [lmap phase $phases {expr {$phase + 180}}]
+} -match near -result {51.8 1e-2}
+
+test loop-no-crossing {a loop gain that never reaches 0 dB fails} -body {
+    measure::margin_from_loop {1 10 100} {40 30 20} {0 -10 -20}
+} -returnCodes error -match glob -result {*never falls*}
+
+# ---------------------------------------------------------------- files
+test read-two {two vectors give four columns} -body {
+    set rows [measure::read_table [file join $cases wrdata_two.txt]]
+    measure::column $rows 3
+} -result {1.8 1.7 1.6}
+
+test read-missing {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*no data file*}
+
+test read-garbled {a garbled number fails} -body {
+    measure::read_table [file join $cases wrdata_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-ragged {a short row fails} -body {
+    measure::read_table [file join $cases wrdata_ragged.txt]
+} -returnCodes error -match glob -result {*columns*}
+
+test figure-nan {a figure with no number fails} -body {
+    measure::figure freq_mhz NaN
+} -returnCodes error -match glob -result {*no number*}
+
+cleanupTests
