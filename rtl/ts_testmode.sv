@@ -59,6 +59,8 @@ module ts_testmode (
   // Sequencer. busy opens the ring clock one cycle ahead of the window and
   // holds it until the frame has gone, so the count stays readable while it
   // is shifted out. A rising edge of test_en outside IDLE is ignored.
+  // Every tdo bit is launched by a rising edge of clk_ref and held for one
+  // cycle, so a reader samples it on the falling edge.
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
       state     <= IDLE;
