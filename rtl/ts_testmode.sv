@@ -103,6 +103,8 @@ module ts_testmode (
             cycles <= cycles + 5'd1;
           end
 
+        // count is read straight from the ring domain. It is static from the
+        // close until busy falls, so the path is false for timing.
         SHIFT:
           if (cycles == 5'(COUNT_BITS)) begin
             state <= IDLE;
