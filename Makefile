@@ -25,6 +25,18 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/cells/$*.log; echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 	@! grep -qi 'symbol not found\|error' $(BUILD)/cells/$*.log || { cat $(BUILD)/cells/$*.log; rm -f $@; exit 1; }
 
+# ---------------------------------------------------------------- cosimulation library
+# vlnggen names its library after the first .v file and exits 0 when the
+# build fails, so the wrapper is copied in as .v and the library is checked.
+cosim: $(BUILD)/cosim/ts_testmode_cosim.so
+
+$(BUILD)/cosim/ts_testmode_cosim.so: benches/ts_testmode_cosim.sv rtl/ts_testmode.sv rtl/ts_clkgate.sv
+	@rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cp benches/ts_testmode_cosim.sv $(BUILD)/cosim/ts_testmode_cosim.v
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ts_testmode_cosim ts_testmode_cosim.v \
+	  ../../rtl/ts_testmode.sv ../../rtl/ts_clkgate.sv > vlnggen.log 2>&1
+	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "cosim: no library built"; exit 1; }
+
 # ---------------------------------------------------------------- one condition
 tb: netlist
 	tclsh benches/tb.tcl macro $(CORNER) $(VDD) $(TEMP)
@@ -35,6 +47,7 @@ testmode: netlist cosim
 # ---------------------------------------------------------------- tests and sign-off
 unit:
 	tclsh tests/run.tcl
+	bash rtl/tests/run.sh
 
 signoff: netlist cosim
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

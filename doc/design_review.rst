@@ -1,0 +1,99 @@
+..
+   ------------------------------------------------------------------------------
+   design_review.rst  Findings of the plan reviews and their tests
+   ------------------------------------------------------------------------------
+
+=========================
+yuctsense design review
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed twice before circuit work, by reviewers who had only the
+specification and the plan. Each finding below has the case that broke the
+plan, its severity, the fix, and the test or run that covers it now. The
+second review's cases are numbered R2-n.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A plain starved ring switches at the next stage's threshold, so f
+       follows VGS_n + abs(VGS_p), 1.25 to 1.5 V and falling 2.5 mV/C. The
+       trimmed line read 10.6 C off at -40 C, with a kink where that sum
+       crosses the rail.
+     - serious
+     - Each starved node drives a two-inverter buffer on vreg that switches
+       the next stage fully. The node swings rail to rail, so
+       f = iring / (5 C vreg), with MIM node capacitors.
+     - Bench ringdrift (row ring_drift, at most 0.03 %/C at every corner),
+       bench tempco (row slope).
+   * - DR2
+     - VGS1 = 0.45 V put M1 at threshold, with only 0.5 mV/C of slope, and
+       left M2 cut off at ss_cold.
+     - serious
+     - M1 in weak inversion near 0.33 V at tt, with R near 330 kohm. The
+       pfet mirror runs in weak inversion too.
+     - Bench refop (rows ref_y_headroom, at least 0.3 V, and ref_z_minus_x,
+       at least 0.1 V, at every corner), bench tempco.
+   * - DR3
+     - A part 40 % slow needed code 39, which five bits can't hold.
+     - serious
+     - Nominal at code 10 of 18 + 31 units, covering 0.57 to 1.56 of
+       nominal. The code search fails a part outside 0 to 31 and keeps the
+       better of the code and its neighbour.
+     - Bench fcode (row frequency_code at every corner), tcltest cases of
+       the code search.
+   * - DR4
+     - A ring slower than a short window, or stopped, never returned the
+       close, so tdo hung low. A stopped clk_ref let the count wrap.
+     - serious
+     - clk_ref at most 4 MHz, a timeout that shifts out all ones, and a
+       saturating count.
+     - Icarus cases for a stopped ring, a ring slower than the window and a
+       saturated count; bench testmode (row count).
+   * - DR5
+     - Every fout edge clocked the counter, adding about 3.4 uA while a bench
+       of the analog part alone read 8.1 uA.
+     - serious
+     - A clock gate on fring, closed unless a measurement runs.
+     - Bench current (row idle_current, fout on the kit's clock gate); an
+       Icarus case that counts no gated clock edge with test_en low.
+   * - DR6
+     - Whole-macro points each started from zero state, 2.7 to 5.5 CPU hours
+       in all.
+     - serious
+     - Points start from the operating point with a kick on one ring node.
+       Only the start-up benches start from zero state.
+     - The time of each bench in the CI log, recorded in the design notes.
+   * - DR7
+     - The AC margin was taken at the ring's balanced operating point, about
+       four times the running load, while code 0 at ff_hot is lightest.
+     - minor
+     - regloop also steps vref with the ring running at code 0 and takes the
+       margin that the overshoot implies.
+     - Bench regloop (row regulator_phase_margin), tcltest cases of the
+       overshoot-to-margin conversion.
+   * - DR8
+     - The resistor's share of the curvature budget was misstated.
+     - minor
+     - The curvature is written b = beta - alpha r1 + r1^2 - r2 plus the
+       ring's terms.
+     - The model bench, not built yet.
+   * - R2-1
+     - A threshold offset in a weak-inversion mirror scales the current by
+       exp(dV / (n kT/q)), which moves as 1/T. A 1 mV offset gives curvature
+       that a two-point trim leaves at 1.6 C per sigma at -40 C, while the
+       mismatch bench runs at one temperature only.
+     - serious
+     - Budget the total mirror offset and size the mirrors to it. Run the
+       mismatch samples at -40, 25, 85 and 125 C and hold each sample's
+       trimmed error to 2.5 C.
+     - See section 2.
