@@ -1,0 +1,49 @@
+* refop.sp  Operating point of ts_ref with its real loads
+* ------------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- supply
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+vmeter_ref vdd vdd_ref 0
+
+* ---------------------------------------------------------------- code 10 from logic drivers
+rcode0 code0 0    1k
+rcode1 code1 vdd  1k
+rcode2 code2 0    1k
+rcode3 code3 vdd  1k
+rcode4 code4 0    1k
+
+* ---------------------------------------------------------------- reference and trim mirror
+xref  vdd_ref 0 vbp vbc vbn ts_ref
+xtrim vdd 0 vbp vbc code0 code1 code2 code3 code4 iout ts_trim
+
+* ---------------------------------------------------------------- loads
+* The nfet diode stands for the ring's bias input, the lvt device on vbn
+* for the regulator's OTA tail, with a pfet diode as its load.
+vmeter_ring iout ring 0
+xring ring ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
++ nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 mult=1
+xtail_load tail tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+
+* ---------------------------------------------------------------- estimated wire loads
+cwire_vbp  vbp  0 20f
+cwire_vbc  vbc  0 20f
+cwire_vbn  vbn  0 30f
+cwire_iout iout 0 20f
+
+.control
+op
+let vgs1_v       = v(vbn)
+let y_headroom_v = v(vdd) - v(xref.y)
+let z_minus_x_v  = v(vbp) - v(vbn)
+let vds3_v       = v(vdd) - v(xref.a3)
+let ring_v       = v(ring)
+let iref_ua      = i(vmeter_ring) * 1e6
+let ref_supply_ua = i(vmeter_ref) * 1e6
+let tail_ua      = -i(vsupply) * 1e6 - ref_supply_ua - iref_ua
+print vgs1_v y_headroom_v z_minus_x_v vds3_v ring_v iref_ua ref_supply_ua tail_ua
+.endc
+.end
