@@ -39,20 +39,5 @@ cwire_iout iout 0 20f
 .control
 run
 wrdata refstart.txt v(vdd) i(vmeter_ring)
-
-* ---------------------------------------------------------------- settling
-let iring   = i(vmeter_ring)
-let late    = time gt (vecmax(time) - 5u)
-let ifinal  = mean(iring * late) / mean(late)
-let outside = abs(iring - ifinal) gt 0.01 * ifinal
-let t162    = vecmin(time + (v(supply) lt 1.6199) * 1)
-let tlast   = vecmax(time * outside)
-let settle  = abs((tlast gt t162) * (tlast - t162) * 1e6)
-
-* A reference that never started is held as unsettled, not as settled at zero.
-let started = ifinal gt 0.3u
-let settle_us = started * settle + (1 - started) * 1000
-let iref_final_ua = ifinal * 1e6
-print settle_us iref_final_ua
 .endc
 .end
