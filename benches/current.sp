@@ -13,12 +13,13 @@ xdrive  vdd vrefsrc vref code0 code1 code2 code3 code4 ts_drive code=10
 xdut  vdd 0 vref code0 code1 code2 code3 code4 fout yuctsense
 xload vdd fout ts_load
 
-.ic v(xdut.xring.KICKNODE)=0
+.ic v(xdut.xring.node0)=0
 
 * The average is taken over 20 whole periods, because the operating point
 * alone can leave the ring and the latches in a false state.
 .control
 tran 0.5n 9u 0 2n
+let isupply = -i(vsupply)
 set wr_singlescale
-wrdata supply.txt v(fout) -i(vsupply)
+wrdata supply.txt v(fout) isupply
 .endc

@@ -14,7 +14,7 @@ xdut  vdd 0 vref code0 code1 code2 code3 code4 fout yuctsense
 xload vdd fout ts_load
 
 * Kick one ring node, so the ring leaves its balanced operating point.
-.ic v(xdut.xring.KICKNODE)=0
+.ic v(xdut.xring.node0)=0
 
 .control
 tran 0.5n 5u 0 2n

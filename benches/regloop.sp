@@ -19,7 +19,7 @@ xout  vreg vdd 0 ring fout                             ts_outbuf
 xload vdd fout ts_load
 vprobe fb vreg dc 0 ac 1
 
-.ic v(xring.KICKNODE)=0
+.ic v(xring.node0)=0
 
 * ---------------------------------------------------------------- loop gain and step
 * With fb a gate, one voltage probe gives the loop gain exactly: -v(vreg)/v(fb).

@@ -13,7 +13,7 @@ xdrive  vdd vrefsrc vref code0 code1 code2 code3 code4 ts_drive code=10
 xdut  vdd 0 vref code0 code1 code2 code3 code4 fout yuctsense
 xload vdd fout ts_load
 
-.ic v(xdut.xring.KICKNODE)=0
+.ic v(xdut.xring.node0)=0
 
 * ---------------------------------------------------------------- temperature sweep
 .control

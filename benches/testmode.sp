@@ -12,7 +12,7 @@ xdrive  vdd vrefsrc vref code0 code1 code2 code3 code4 ts_drive code=10
 * ---------------------------------------------------------------- macro
 xdut vdd 0 vref code0 code1 code2 code3 code4 fout yuctsense
 
-.ic v(xdut.xring.KICKNODE)=0
+.ic v(xdut.xring.node0)=0
 
 * ---------------------------------------------------------------- tester
 * clk_ref at 1.6 MHz gives the 10 us window of 16 cycles. Each tester

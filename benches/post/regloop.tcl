@@ -15,7 +15,7 @@ set times [measure::column $rows 0]
 set period [expr {1.0 / [measure::frequency $times [measure::column $rows 2] 0.6 1.5e-6 3e-6]}]
 lassign [measure::sliding_mean $times [measure::column $rows 1] $period 10e-9] grid smooth
 set before [measure::average $grid $smooth 2.5e-6 3e-6]
-set after [measure::average $grid $smooth 6.5e-6 7e-6]
+set after [measure::average $grid $smooth 6.4e-6 6.9e-6]
 set overshoot [measure::overshoot $grid $smooth $before $after 3e-6]
 set stepMargin [measure::margin_from_overshoot $overshoot]
 measure::figure overshoot_pct [expr {$overshoot * 100}]

@@ -1,0 +1,60 @@
+# yuctsense design notes
+
+## 1. Decisions and the numbers behind them
+
+Each decision below gives the figure that settled it, with the bench and corner that gave it. Figures marked "scratch" come from a deck run outside sign-off on the committed netlists.
+
+| Block | Decision | Figure | Source |
+|---|---|---|---|
+| ts_ref | Resistor res_high_po, not res_xhigh_po | Slope of Iref -0.383 %/C with res_high_po; -0.331 %/C with res_xhigh_po as ngspice simulates it, -0.109 %/C with the kit's coefficient applied | benches/studies/ref_resistor.sp, tt, schematic |
+| ts_ref | M1 as 32 units of nfet_01v8_lvt W 5 L 2 | VGS1 0.330 V at 0.999 uA | refop, tt, schematic |
+| ts_ref | Mirror unit pfet_01v8 W 16 L 2, short and wide | Z - X 0.179 V at ss_cold; W 4 L 4 left 0.10 V | refop, ss_cold, schematic |
+| ts_ref | Start-up sense of 16 M1 units | 8 units lost to the pull-up at ff with high resistors and leaked 117 nA through the injector | scratch, ff high R |
+| ts_trim | Mirror offset | iout/Iref sigma 0.42 %, about 0.15 mV referred to a gate, 30 samples | scratch, tt_mm |
+| ts_ldo | Pass device pfet_01v8_lvt W 24 L 1 | pfet_01v8 needs VSG 1.09 V at 5 uA at ss, -40 C, more than 1.62 - 1.2 V; lvt W 16 L 1 leaks 65 nA at ff, 125 C, 1.98 V with VSG = 0, against 1.4 uA for W 40 L 0.5 | scratch, ss and ff |
+| ts_ldo | Cc 1 pF, CL 2 pF | Loop gain 69 dB, unity gain 0.50 to 0.72 MHz, margin 59 deg at a 1.3 uA DC load, ss and ff, -40 and 125 C | scratch |
+
+## 2. Design failures
+
+Each failure met on the way, with its cause and its fix.
+
+### 2.1 Reference start-up injected into X
+Injecting from vbp into X put M2 at zero drain-to-source voltage, so X stuck at 0.17 V below the sense threshold. The injector now pulls vbp toward vss.
+
+### 2.2 Second stable state of the reference
+With the cascode bias taken from X, tt had a second stable state at X = 0.196 V, Y at VDD, M3 and M4 in triode and the cascodes setting the current. The bias leg is now fed from vbp, so that state pulls vbc low and leaves.
+
+### 2.3 Reference start-up cycling
+Injecting into Y released before the mirror latched and cycled every 4 us, taking 18 us to start. Injecting on vbp wakes the mirror and the bias leg together.
+
+### 2.4 Start-up pull-up current
+A pull-up with its gate on vss drew 135 nA. Six devices in series with their gates on X draw 40 nA at tt.
+
+### 2.5 pfet_01v8 W 0.42 L 20 has no valid model at ss
+The ss model bin 41 gives a negative Pclm for that size. The pull-ups use W 0.5.
+
+### 2.6 Ammeter ringing in refstart
+The trapezoidal rule rang on the ammeter current of the diode load by about 5 % long after settling. refstart integrates with Gear.
+
+### 2.7 The 1.62 V crossing at ss_cold
+VDD ends exactly at 1.62 V at ss_cold, so behind the supply resistance it never crossed 1.62 V. The crossing is taken 0.1 mV below, or at the supply if lower.
+
+### 2.8 A dead reference looked settled
+A reference stuck at zero current is settled too. refstart fails when the final current is below 0.3 uA.
+
+### 2.9 Test-mode reset in the testbenches
+A testbench that started rst_n at 0 in its declaration gave no falling edge, so the flops stayed unknown until the first clk_ref edge. The testbenches start rst_n unknown and then drive it low.
+
+### 2.10 Cosimulation build
+vlnggen names its library after the first .v argument and exits 0 when Verilator fails. The wrapper is copied in as a .v file, the arguments follow `--` so that ngspice does not take `--top-module` for its own, and the build checks that the library exists. An XSPICE instance named dbridge was read as a diode, so code-model instances are named from a.
+
+### 2.11 Latch assignment in the clock gate
+A non-blocking assignment in always_latch raised Verilator's COMBDLY warning. The latch uses a blocking assignment.
+
+### 2.12 Pin positions of the kit's symbols
+A pfet symbol has its source at the top and its drain at the bottom, the reverse of the nfet, and res_high_po has a third pin for its body. Net labels placed as for an nfet swapped drain and source of every pfet in the first netlist of ts_ldo. Every netlist is now read after it is written.
+
+## 3. Open concerns
+
+### 3.1 Curvature of the reference
+A two-point trim at 25 and 85 C of Iref alone leaves 1.94 C at tt, 1.78 C at ss_cold and 2.14 C at ff_hot (scratch temperature sweeps of ts_ref), against the 0.9 C that the plan expected. Fewer M1 units raise VGS1 and cut the curvature: 16 units gave 1.20 C at -0.33 %/C and 8 units 0.81 C at -0.28 %/C (scratch, tt). The ring's own terms and mismatch must fit in what is left of 2.5 C.
