@@ -97,10 +97,11 @@ mos nfet_01v8_lvt 1000 300 {MIN[4:0]} 0.15 0.84 [stages mid] [stages node] vss v
 text 1060 360 0.2 "First inverter W 0.84 at short L: fast enough at ss_cold"
 text 1060 380 0.2 "to switch within a few ns of the 40 ns ramp, with"
 text 1060 400 0.2 "about 3 fF of gate charge on the node"
-mos pfet_01v8_lvt 1250 100 {MBP[4:0]} 0.35 0.42 vreg [stages mid] [stages buf] vreg
+mos pfet_01v8_lvt 1250 100 {MBP[4:0]} 0.5 0.42 vreg [stages mid] [stages buf] vreg
 mos nfet_01v8 1250 300 {MBN[4:0]} 0.15 0.42 [stages buf] [stages mid] vss vss
-text 1310 360 0.2 "Drives the next stage's switches"
-mos pfet_01v8_lvt 1500 100 {MTP[4:0]} 0.35 0.42 vreg [stages buf] ring,tap3,tap2,tap1,tap0 vreg
+text 1310 360 0.2 "Drives the next stage's switches, pfet L 0.5"
+text 1310 380 0.2 "leaks 60 nA at ff_hot against 0.5 uA at L 0.35"
+mos pfet_01v8_lvt 1500 100 {MTP[4:0]} 0.5 0.42 vreg [stages buf] ring,tap3,tap2,tap1,tap0 vreg
 mos nfet_01v8 1500 300 {MTN[4:0]} 0.15 0.42 ring,tap3,tap2,tap1,tap0 [stages buf] vss vss
 text 1560 360 0.2 "A tap on every stage loads the ring evenly,"
 text 1560 380 0.2 "stage 4's tap is the output"
