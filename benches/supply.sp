@@ -24,7 +24,7 @@ foreach temperature -40 45 125
   option temp=$temperature
   tran 0.5n 16.5u 0 2n
   set wr_singlescale
-  wrdata supply_$temperature.txt v(fout) v(vdd)
+  wrdata supply_{$temperature}.txt v(fout) v(vdd)
   destroy all
 end
 .endc

@@ -20,7 +20,7 @@ xload vdd fout ts_load
 foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
   option temp=$temperature
   tran 0.5n 5u 0 2n
-  wrdata fout_$temperature.txt v(fout)
+  wrdata fout_{$temperature}.txt v(fout)
   destroy all
 end
 .endc

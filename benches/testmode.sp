@@ -39,6 +39,10 @@ aoutput [tdo_d] [tdo] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 xtdo tdo 0 0 vdd vdd tdo_load sky130_fd_sc_hd__inv_1
 
+* XSPICE cuts trtol to 1, which doubles the run time here. The analog
+* default of 7 holds the count.
+.option xtrtol=7
+
 .control
 save fout clk_ref test_en tdo
 tran 1n 30u 0 2n
