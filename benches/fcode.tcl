@@ -32,7 +32,10 @@ proc read_at {code} {
     puts $channel $text
     close $channel
     set log [run_file read_$code.log]
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+    cd [setting DIR]
+    set failed [catch {exec ngspice -b $path > $log 2>@1} message]
+    cd $root
+    if {$failed} {
         error "fcode: ngspice failed at code $code: $message"
     }
     set channel [open $log r]

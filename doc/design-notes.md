@@ -54,7 +54,43 @@ A non-blocking assignment in always_latch raised Verilator's COMBDLY warning. Th
 ### 2.12 Pin positions of the kit's symbols
 A pfet symbol has its source at the top and its drain at the bottom, the reverse of the nfet, and res_high_po has a third pin for its body. Net labels placed as for an nfet swapped drain and source of every pfet in the first netlist of ts_ldo. Every netlist is now read after it is written.
 
+### 2.13 Ring switch next to the node
+With the switch between the current source and the node, the source's drain capacitance (about 4 fF) was charged to the rail and dumped onto the node at every turn-on, a 0.13 V step. The switches sit at the rails, with the current sources next to the node.
+
+### 2.14 Ring switch drop not mirrored
+With the switches at the rails, the stage's pfet source had about 20 mV less VSG than its diode, so the node charged with 0.77 iring and discharged with 1.0 iring. The bias legs carry held-on copies of the switches (MDS, MBS, MPS).
+
+### 2.15 Ring switch leakage at ff_hot
+A pfet_01v8_lvt switch at L 0.35 leaked 0.34 uA at ff, 125 C, and f fell 6 % over temperature at ff. The switch is L 1.
+
+### 2.16 Opposing temperature terms in the ring
+The buffer delay, which acts as 0.05 to 0.3 V of hysteresis, raises f with temperature, while the sources' channel charge lowers it. Sources of 0.75/1.5 balance the two (1/2 made f fall with temperature, 0.5/1 made it rise).
+
+### 2.17 Ring drift at ss_cold
+A first buffer inverter of 0.42 um was too slow at -40 C, 0.23 V of effective hysteresis, and drift reached 0.031 %/C. Doubling its width gave 0.020 %/C (ringdrift, ss_cold).
+
+### 2.18 Starved first inverter
+A first inverter with equal limiters on both sides had no defined trip point, and its hysteresis reached 0.4 V. It was abandoned for a plain inverter.
+
+### 2.19 Ring current at ff_hot
+Buffer and tap pfets at L 0.35 made the ring draw 13 uA at ff_hot. L 0.5 brought it to 10.5 uA.
+
+### 2.20 ngspice variables in file names
+In .control, `wrdata fout_$temperature.txt` reads a variable named temperature.txt and fails. The name is written `fout_{$temperature}.txt`.
+
+### 2.21 Kit cells in a command bench
+The fcode bench's first read failed with an unknown subcircuit, because a command bench gets only the cells that it lists. The clock gate sky130_fd_sc_hd__dlclkp_1 is listed with the analog cells.
+
+### 2.22 XSPICE time step
+With the test-mode logic in d_cosim, ngspice cuts trtol to 1, and 4 us of the testmode bench took 48.9 s against 23.8 s at the analog default of 7 (scratch, tt). The testmode deck sets xtrtol=7.
+
 ## 3. Open concerns
 
 ### 3.1 Curvature of the reference
 A two-point trim at 25 and 85 C of Iref alone leaves 1.94 C at tt, 1.78 C at ss_cold and 2.14 C at ff_hot (scratch temperature sweeps of ts_ref), against the 0.9 C that the plan expected. Fewer M1 units raise VGS1 and cut the curvature: 16 units gave 1.20 C at -0.33 %/C and 8 units 0.81 C at -0.28 %/C (scratch, tt). The ring's own terms and mismatch must fit in what is left of 2.5 C.
+
+### 3.2 Ring current and bias headroom
+The ring draws 3.37 uA from vreg at tt against the 3.0 uA of the plan, because the first buffer inverters conduct through the slow ramp (about 1.4 uA). At ff_hot the low-threshold devices' leakage and crowbar bring it to 10.5 uA, which the regulator carries. At ss_cold the ring's pfet bias node vbp sits at 0.29 V at 1 uA and 0.15 V at 2 uA, under the 0.3 V that the plan asks of its nfet sink. These come from a scratch characterisation of ts_ring.
+
+### 3.3 Frequency against ring current
+The period behaves as a/I plus about 28 ns of buffer delay, so f at 2 uA is 12 % below twice f at 1 uA (scratch, tt). The trim steps are therefore not equal in frequency, which the code search absorbs with its check read.
