@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 set temperatures {-40 45 125}
-set windows {{5e-6 6.5e-6} {7.5e-6 9e-6} {10e-6 11.5e-6} {12.5e-6 14e-6} {15e-6 16.5e-6}}
+set windows {{7e-6 8.5e-6} {11.5e-6 13e-6} {16e-6 17.5e-6} {20.5e-6 22e-6} {25e-6 26.5e-6}}
 
 # ---------------------------------------------------------------- frequencies
 foreach temperature $temperatures {

@@ -1,0 +1,72 @@
+# yuctsense
+
+yuctsense is the on-die temperature sensor of a 1.8 V SKY130 microcontroller. It is a temperature-to-frequency hard macro with a production test mode. A threshold-referenced current falls with temperature, a five-bit mirror scales it by the frequency code, and it starves a buffered ring oscillator on a rail regulated to the chip's 1.2 V reference. The output fout runs near 5 MHz at 25 C and falls by about 0.35 %/C. In production test a small counter measures fout over a window of the tester clock and shifts the count out on tdo, and the microcontroller turns counts into degrees with two trim words.
+
+## 1. Block diagram
+
+The signal path is shown below. Every analog block is an xschem leaf cell under cells/, and the top level is spice/yuctsense.spice.
+
+```
+ vdd ──┬──────────────┬────────────────────────┬──────────────────┐
+       │              │                        │                  │
+  ┌────┴─────┐ vbp  ┌─┴────────┐ iring  ┌──────┴─────┐ ring  ┌────┴──────┐
+  │ ts_ref   ├─────►│ ts_trim  ├───────►│ ts_ring    ├──────►│ ts_outbuf ├──► fout
+  │ VGS1 / R │ vbc  │ 18+code  │        │ 5 starved  │       │ Schmitt,  │
+  │ start-up │      │ units    │        │ stages and │       │ shifter   │
+  └────┬─────┘      └────▲─────┘        │ buffers    │       └───────────┘
+       │ vbn             │ code[4:0]    └─────▲──────┘
+       │          ┌──────┴──────┐             │ vreg 1.2 V
+       └─────────►│ ts_ldo      ├─────────────┘
+ vref ───────────►│ OTA, pass   │
+                  └─────────────┘
+ fout ──► ts_testmode (clock gate, window of 16 clk_ref, 20-bit count) ──► tdo
+```
+
+## 2. Pins
+
+The macro's pins are listed in the following table. The analog core is the subcircuit yuctsense, and the logic is the module ts_testmode.
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | Macro supply and ground |
+| vref | input | 1.2 V | Chip reference, a gate input, driven through 10 kohm |
+| code0 to code4 | input | VDD logic | Frequency code, binary, code0 the LSB, nominal 10 |
+| fout | output | VDD logic | Temperature frequency, load up to 50 fF |
+| clk_ref | input | VDD logic | Tester clock, 4 MHz at most |
+| rst_n | input | VDD logic | Asynchronous reset of the logic, active low |
+| test_en | input | VDD logic | A rising edge starts one measurement |
+| tdo | output | VDD logic | Start bit 1, then count[19:0] MSB first, one bit a clk_ref cycle, low when idle |
+
+## 3. Results
+
+RESULTS
+
+## 4. Setting up and running
+
+The project needs the machine's EDA tools on PATH: ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus Verilog, tclsh 8.6, and the SKY130 kit under PDK_ROOT (sky130A). It also needs `signoff`, the sign-off command of this workplace, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make check` | The test command: unit tests, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make netlist` | xschem leaf cells to build/cells/*.spice |
+| `make tb CORNER=tt VDD=1.8 TEMP=27` | The whole macro at one condition in ngspice, printing its frequency |
+| `make testmode CORNER=ff` | The whole macro with ts_testmode in d_cosim through Verilator |
+| `make unit` | tcltest cases of the measurements and the code search, and the Icarus tests of ts_testmode |
+| `signoff sim signoff/yuctsense.toml BENCH --corner tt` | One bench at one corner while designing |
+
+`make tb` loads the kit's own corner section for CORNER (tt, ss, ff, sf or fs) with nominal resistors and capacitors. The sign-off corners of signoff/yuctsense.limits.toml also move the passives. CI runs `.ci/run`, which installs its packages, checks that the tools are present and runs `make check`.
+
+## 5. Repository
+
+The folders are listed in the following table.
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells, with the Tcl scripts that type out the regular ones |
+| spice/ | yuctsense.spice, the top level |
+| benches/ | ngspice decks, their post scripts and the measurement library |
+| rtl/ | ts_testmode.sv, its clock gate and its Icarus tests |
+| trim/ | the frequency code search in Tcl, with its tcltest cases |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tcltest cases of the measurements, with their inputs in tests/cases/ |
+| doc/ | design review and design notes |
