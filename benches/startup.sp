@@ -14,7 +14,7 @@ xdrive  vdd vrefsrc vref code0 code1 code2 code3 code4 ts_drive code=10
 xdut  vdd 0 vref code0 code1 code2 code3 code4 fout yuctsense
 xload vdd fout ts_load
 
-.tran 1n {tramp + 30u} 0 5n uic
+.tran 1n {tramp + 26u} 0 2n uic
 
 .control
 run

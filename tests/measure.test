@@ -94,6 +94,29 @@ test periods-pulse {each period of a 4 MHz pulse} -body {
     lmap pair [measure::periods $times $values 0.9] {expr {round([lindex $pair 1] / 1e3)}}
 } -result {4000 4000 4000}
 
+test gated-pulse {a 1 us gate on a 5 MHz pulse reads 5 MHz from the first full gate} -body {
+    lassign [pulse 200e-9 100e-9 3e-6 1e-9] times values
+    set found [measure::gated $times $values 0.9 1e-6]
+    list [expr {round([lindex $found 0 0] * 1e9)}] [expr {round([lindex $found end 1] / 1e3)}]
+} -result {1200 5000}
+
+test gated-jitter {a gate averages out a period that alternates by 4 %} -body {
+    set times {0.0}
+    set values {0.0}
+    set time 0.0
+    for {set period 0} {$period < 40} {incr period} {
+        set length [expr {$period % 2 ? 204e-9 : 196e-9}]
+        lappend times [expr {$time + 1e-9}] [expr {$time + $length / 2}] [expr {$time + $length / 2 + 1e-9}] [expr {$time + $length}]
+        lappend values 1.8 1.8 0.0 0.0
+        set time [expr {$time + $length}]
+    }
+    set worst 0.0
+    foreach pair [measure::gated $times $values 0.9 1e-6] {
+        set worst [expr {max($worst, abs([lindex $pair 1] / 5e6 - 1))}]
+    }
+    expr {$worst < 0.005}
+} -result 1
+
 # ---------------------------------------------------------------- settling
 test settle-exponential {first-order approach to 1 % takes tau ln 100} -body {
     set times {}

@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_table column crossings frequency periods settle_time \
+    namespace export read_table column crossings frequency periods gated settle_time \
         first_crossing average sliding_mean overshoot margin_from_overshoot \
         margin_from_loop figure
 }
@@ -119,6 +119,24 @@ proc measure::periods {times values level} {
     set found {}
     foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
         lappend found [list $stop [expr {1.0 / ($stop - $start)}]]
+    }
+    return $found
+}
+
+# Pairs {time frequency}, the frequency averaged over the whole periods that
+# end within gate before each rising edge, as a counter with that gate reads.
+proc measure::gated {times values level gate} {
+    set edges [crossings $times $values $level rise]
+    set found {}
+    set first 0
+    for {set last 1} {$last < [llength $edges]} {incr last} {
+        set stop [lindex $edges $last]
+        while {$first < $last - 1 && $stop - [lindex $edges [expr {$first + 1}]] >= $gate} {
+            incr first
+        }
+        if {$stop - [lindex $edges $first] >= $gate} {
+            lappend found [list $stop [expr {($last - $first) / ($stop - [lindex $edges $first])}]]
+        }
     }
     return $found
 }

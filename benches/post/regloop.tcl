@@ -17,7 +17,8 @@ lassign [measure::sliding_mean $times [measure::column $rows 1] $period 10e-9] g
 set before [measure::average $grid $smooth 2.5e-6 3e-6]
 set after [measure::average $grid $smooth 6.4e-6 6.9e-6]
 set overshoot [measure::overshoot $grid $smooth $before $after 3e-6]
-set stepMargin [measure::margin_from_overshoot $overshoot]
+# An overshoot of the whole step or more is a loop that rings on, so no margin is left.
+set stepMargin [expr {$overshoot >= 1 ? 0.0 : [measure::margin_from_overshoot $overshoot]}]
 measure::figure overshoot_pct [expr {$overshoot * 100}]
 measure::figure pm_step_deg $stepMargin
 measure::figure pm_deg [expr {min($margin, $stepMargin)}]
