@@ -23,6 +23,7 @@ close $channel
 set header [list \
     ".lib $kit/libs.tech/combined/sky130.lib.spice $corner" \
     ".include $kit/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
+    ".option reltol=3e-4" \
     ".temp $temp" \
     ".param vdd=$vdd vref=1.2 tramp=1e-6"]
 foreach netlist [lsort [glob [file join $root build cells *.spice]]] {
