@@ -97,3 +97,18 @@ second review's cases are numbered R2-n.
        mismatch samples at -40, 25, 85 and 125 C and hold each sample's
        trimmed error to 2.5 C.
      - See section 2.
+
+2. Second review, case R2-1
+===========================
+
+The case held for the plan. A mirror offset dV scales the ring current by
+exp(dV / (n kT/q)), so the offset's share of the frequency changes as 1/T and
+bends the line that the two-point trim draws. The trim mirror was sized for
+it: iout / Iref has a sigma of 0.42 % in 30 samples at tt, about 0.15 mV
+referred to a gate, against a budget of 0.3 mV.
+
+The row mismatch_trim_error of the project's configuration runs each of the
+30 mismatch samples of the trimmed bench at -40, 25, 85 and 125 C, trims it
+at 25 and 85 C, and holds its error at -40 and 125 C to 2.5 C. The row is on
+the pending list with its figure, because the macro's own curvature exceeds
+the budget before mismatch is added (design notes, section 3).
