@@ -20,8 +20,8 @@ xtrim vdd 0 vbp vbc code0 code1 code2 code3 code4 iout ts_trim
 vmeter_ring iout ring 0
 xring ring ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-+ nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 mult=1
+xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=15 l=2.8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
++ nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 mult=1
 xtail_load tail tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 

@@ -21,69 +21,71 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vbn}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {M2 follower puts VGS1 across R} 40 -20 0 0 0.2 0.2 {}
 T {wide, 0.1 V above X at ss_cold} 40 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1[31:0] L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1[9:0] L=2.8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=y}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-T {M1 W 160 L 2 puts VGS1 near 0.33 V at 1 uA} 40 180 0 0 0.2 0.2 {}
-T {(weak inversion, about -1 mV/C)} 40 200 0 0 0.2 0.2 {}
+T {M1 W 50 L 2.8 puts VGS1 near 0.38 V at 1 uA.} 40 180 0 0 0.2 0.2 {}
+T {Ten units sit nearer moderate inversion, which} 40 200 0 0 0.2 0.2 {}
+T {cuts the curvature of Iref, and L 2.8 balances} 40 220 0 0 0.2 0.2 {}
+T {the trimmed error at -40 C against 125 C} 40 240 0 0 0.2 0.2 {}
 T {Resistor, 12 segments and end dummies} 280 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -320 0 0 {name=R1 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -320 0 0 {name=R1 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -350 0 0 {name=l9 lab=vbn}
 C {devices/lab_pin.sym} 300 -290 0 0 {name=l10 lab=r1}
 C {devices/lab_pin.sym} 280 -320 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 -240 0 0 {name=R2 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -240 0 0 {name=R2 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -270 0 0 {name=l12 lab=r1}
 C {devices/lab_pin.sym} 300 -210 0 0 {name=l13 lab=r2}
 C {devices/lab_pin.sym} 280 -240 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 -160 0 0 {name=R3 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -160 0 0 {name=R3 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -190 0 0 {name=l15 lab=r2}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l16 lab=r3}
 C {devices/lab_pin.sym} 280 -160 0 0 {name=l17 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 -80 0 0 {name=R4 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -80 0 0 {name=R4 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -110 0 0 {name=l18 lab=r3}
 C {devices/lab_pin.sym} 300 -50 0 0 {name=l19 lab=r4}
 C {devices/lab_pin.sym} 280 -80 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R5 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R5 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l21 lab=r4}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l22 lab=r5}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 80 0 0 {name=R6 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 80 0 0 {name=R6 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 50 0 0 {name=l24 lab=r5}
 C {devices/lab_pin.sym} 300 110 0 0 {name=l25 lab=r6}
 C {devices/lab_pin.sym} 280 80 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 160 0 0 {name=R7 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 160 0 0 {name=R7 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l27 lab=r6}
 C {devices/lab_pin.sym} 300 190 0 0 {name=l28 lab=r7}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 240 0 0 {name=R8 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 240 0 0 {name=R8 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 210 0 0 {name=l30 lab=r7}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l31 lab=r8}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 320 0 0 {name=R9 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 320 0 0 {name=R9 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 290 0 0 {name=l33 lab=r8}
 C {devices/lab_pin.sym} 300 350 0 0 {name=l34 lab=r9}
 C {devices/lab_pin.sym} 280 320 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 400 0 0 {name=R10 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 400 0 0 {name=R10 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l36 lab=r9}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l37 lab=r10}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 480 0 0 {name=R11 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 480 0 0 {name=R11 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 450 0 0 {name=l39 lab=r10}
 C {devices/lab_pin.sym} 300 510 0 0 {name=l40 lab=r11}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 560 0 0 {name=R12 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 560 0 0 {name=R12 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 530 0 0 {name=l42 lab=r11}
 C {devices/lab_pin.sym} 300 590 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 280 560 0 0 {name=l44 lab=vss}
-T {12 x 27.5 kohm gives 330 kohm,} 340 -330 0 0 0.2 0.2 {}
+T {12 x 31.3 kohm gives 375 kohm,} 340 -330 0 0 0.2 0.2 {}
 T {Iref = VGS1 / R = 1.0 uA at tt, 27 C} 340 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 450 -400 0 0 {name=RD1 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 450 -400 0 0 {name=RD1 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 450 -430 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 450 -370 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 430 -400 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 450 640 0 0 {name=RD2 W=0.69 L=57.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 450 640 0 0 {name=RD2 W=0.69 L=65.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 450 610 0 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 450 670 0 0 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 430 640 0 0 {name=l50 lab=vss}
@@ -173,15 +175,15 @@ C {devices/lab_pin.sym} 1580 200 0 0 {name=l104 lab=vbn}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l105 lab=sense}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l106 lab=vdd}
 T {Six W 0.5 L 20 in series, gates on X:} 1640 -330 0 0 0.2 0.2 {}
-T {40 nA at tt, 110 nA at ff_hot} 1640 -310 0 0 0.2 0.2 {}
+T {34 nA at tt, 97 nA at ff_hot} 1640 -310 0 0 0.2 0.2 {}
 T {(W 0.42 L 20 fails its ss model check)} 1640 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MSN[15:0] L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MSN[4:0] L=2.8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l107 lab=sense}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l108 lab=vbn}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l110 lab=vss}
-T {16 M1 units sink Iref / 2, so the} 1840 -20 0 0 0.2 0.2 {}
-T {pull-up loses once X is near 0.24 V} 1840 0 0 0 0.2 0.2 {}
+T {5 M1 units sink Iref / 2, so the} 1840 -20 0 0 0.2 0.2 {}
+T {pull-up loses once X is near 0.29 V} 1840 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=MI L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l111 lab=vbp}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l112 lab=sense}
