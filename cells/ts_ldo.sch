@@ -41,12 +41,12 @@ C {devices/lab_pin.sym} 220 -70 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l16 lab=vss}
 T {fb on the diode side, so pg rises with vreg} 240 -120 0 0 0.2 0.2 {}
 T {OTA tail} 50 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 100 0 0 {name=M5[9:0] L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 100 0 0 {name=M5[2:0] L=2.8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 70 70 0 0 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 30 100 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 70 130 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 70 100 0 0 {name=l20 lab=vss}
-T {10 of the 32 units of ts_ref M1, about 0.3 uA} 90 80 0 0 0.2 0.2 {}
+T {3 of the 10 units of ts_ref M1, about 0.3 uA} 90 80 0 0 0.2 0.2 {}
 T {Pass device and capacitors} 500 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=M6 L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l21 lab=vdd}
