@@ -7,9 +7,10 @@ Each decision below gives the figure that settled it, with the bench and corner 
 | Block | Decision | Figure | Source |
 |---|---|---|---|
 | ts_ref | Resistor res_high_po, not res_xhigh_po | Slope of Iref -0.383 %/C with res_high_po; -0.331 %/C with res_xhigh_po as ngspice simulates it, -0.109 %/C with the kit's coefficient applied | benches/studies/ref_resistor.sp, tt, schematic |
-| ts_ref | M1 as 32 units of nfet_01v8_lvt W 5 L 2 | VGS1 0.330 V at 0.999 uA | refop, tt, schematic |
+| ts_ref | M1 as 10 units of nfet_01v8_lvt W 5 L 2.8, R 375 kohm | Iref's two-point trim error 0.64 C at tt, 0.54 C at ss_cold, 0.74 C at ff_hot, against 1.93, 1.75 and 2.15 C with 32 units of W 5 L 2 (VGS1 0.330 V); Iref 1.0004 uA at tt | benches/studies/ref_curvature.tcl, schematic; refop, tt |
 | ts_ref | Mirror unit pfet_01v8 W 16 L 2, short and wide | Z - X 0.179 V at ss_cold; W 4 L 4 left 0.10 V | refop, ss_cold, schematic |
-| ts_ref | Start-up sense of 16 M1 units | 8 units lost to the pull-up at ff with high resistors and leaked 117 nA through the injector | scratch, ff high R |
+| ts_ref | Start-up sense of half of M1 (5 units now, 16 of 32 before) | A sense of a quarter of M1 lost to the pull-up at ff with high resistors and leaked 117 nA through the injector | scratch, ff high R |
+| ts_ldo | OTA tail of 3 M1 units | 0.33 uA at tt | refop, tt |
 | ts_trim | Mirror offset | iout/Iref sigma 0.42 %, about 0.15 mV referred to a gate, 30 samples | scratch, tt_mm |
 | ts_ldo | Pass device pfet_01v8_lvt W 24 L 1 | pfet_01v8 needs VSG 1.09 V at 5 uA at ss, -40 C, more than 1.62 - 1.2 V; lvt W 16 L 1 leaks 65 nA at ff, 125 C, 1.98 V with VSG = 0, against 1.4 uA for W 40 L 0.5 | scratch, ss and ff |
 | ts_ldo | Cc 1 pF, CL 2 pF | Loop gain 69 dB, unity gain 0.50 to 0.72 MHz, margin 59 deg at a 1.3 uA DC load, ss and ff, -40 and 125 C | scratch |
@@ -84,10 +85,16 @@ The fcode bench's first read failed with an unknown subcircuit, because a comman
 ### 2.22 XSPICE time step
 With the test-mode logic in d_cosim, ngspice cuts trtol to 1, and 4 us of the testmode bench took 48.9 s against 23.8 s at the analog default of 7 (scratch, tt). The testmode deck sets xtrtol=7.
 
+### 2.23 Solver tolerance in the curvature study
+The trimmed error is a small difference of currents. At the default reltol a 0.05 % change in one point moved it by 0.3 C, so the curvature study runs at reltol 1e-6, abstol 1e-15 and vntol 1e-9.
+
+### 2.24 Bias nodes of the ring kicked by the switches
+Without decoupling, the ring's iring gate node moves 40 to 50 mV each period and its vbp node 45 to 60 mV, because each nfet switch's source swings about 0.3 V and couples through the source device's Cgs (scratch probe, tt). A 0.5 pF MIM on each node cuts this to about 3 mV, but did not lower the fixed delay on its own, and is not in the cell yet.
+
 ## 3. Open concerns
 
-### 3.1 Curvature of the reference
-A two-point trim at 25 and 85 C of Iref alone leaves 1.94 C at tt, 1.78 C at ss_cold and 2.14 C at ff_hot (scratch temperature sweeps of ts_ref), against the 0.9 C that the plan expected. Fewer M1 units raise VGS1 and cut the curvature: 16 units gave 1.20 C at -0.33 %/C and 8 units 0.81 C at -0.28 %/C (scratch, tt). The ring's own terms and mismatch must fit in what is left of 2.5 C.
+### 3.1 Curvature of the frequency
+With M1 as 32 units of W 5 L 2, a two-point trim at 25 and 85 C of Iref alone left 1.94 C at tt. Ten units of W 5 L 2.8 cut it to 0.64 C (section 1). The ring is now the larger term. Its period behaves as a/I + b, with b = 32.6 ns at tt, 47.0 ns at ss_cold and 30.9 ns at ff_hot against a period near 200 ns, so f is compressed at cold, where the current is high. Fed with a current that falls 0.38 %/C, the ring alone reads +3.4 C off at -40 C at tt and +14.2 C at ss (benches/studies/ring_linearity.tcl, schematic). The buffers' own delay explains only about 7 ns of b. The rest is charge that the sources and switches move during each ramp, growing with the current: at 1 uA the falling node's nfet source carried 1.35 uA in transient against 1.06 uA at DC with the same bias. Eight variants of switch, buffer, source and capacitor sizes brought b no lower than 19.9 ns, and each made the ring's trimmed error worse, because they upset the balance of its temperature terms (2.16). A redesign of the starved stage (cascoded or longer sources, decoupled bias nodes) is needed before the trim_error row can be met.
 
 ### 3.2 Ring current and bias headroom
 The ring draws 3.37 uA from vreg at tt against the 3.0 uA of the plan, because the first buffer inverters conduct through the slow ramp (about 1.4 uA). At ff_hot the low-threshold devices' leakage and crowbar bring it to 10.5 uA, which the regulator carries. At ss_cold the ring's pfet bias node vbp sits at 0.29 V at 1 uA and 0.15 V at 2 uA, under the 0.3 V that the plan asks of its nfet sink. These come from a scratch characterisation of ts_ring.
