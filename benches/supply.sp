@@ -20,10 +20,12 @@ xload vdd fout ts_load
 
 .ic v(xdut.xring.node0)=0
 
+* A 1 ns step holds the period-to-period jitter of the time steps to 0.14 %,
+* against 0.4 % at 2 ns, which the cold end's low slope turns into degrees.
 .control
 foreach temperature -40 45 125
   option temp=$temperature
-  tran 0.5n 26.5u 0 2n
+  tran 0.5n 26.5u 0 1n
   set wr_singlescale
   wrdata supply_{$temperature}.txt v(fout) v(vdd)
   destroy all
