@@ -52,6 +52,8 @@ unit:
 signoff: netlist cosim
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; \
+	  echo "---- bench times of $$config"; \
+	  tclsh benches/times.tcl build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -94,10 +94,13 @@ Without decoupling, the ring's iring gate node moves 40 to 50 mV each period and
 ## 3. Open concerns
 
 ### 3.1 Curvature of the frequency
-With M1 as 32 units of W 5 L 2, a two-point trim at 25 and 85 C of Iref alone left 1.94 C at tt. Ten units of W 5 L 2.8 cut it to 0.64 C (section 1). The ring is now the larger term. Its period behaves as a/I + b, with b = 32.6 ns at tt, 47.0 ns at ss_cold and 30.9 ns at ff_hot against a period near 200 ns, so f is compressed at cold, where the current is high. Fed with a current that falls 0.38 %/C, the ring alone reads +3.4 C off at -40 C at tt and +14.2 C at ss (benches/studies/ring_linearity.tcl, schematic). The buffers' own delay explains only about 7 ns of b. The rest is charge that the sources and switches move during each ramp, growing with the current: at 1 uA the falling node's nfet source carried 1.35 uA in transient against 1.06 uA at DC with the same bias. Eight variants of switch, buffer, source and capacitor sizes brought b no lower than 19.9 ns, and each made the ring's trimmed error worse, because they upset the balance of its temperature terms (2.16). A redesign of the starved stage (cascoded or longer sources, decoupled bias nodes) is needed before the trim_error row can be met.
+With M1 as 32 units of W 5 L 2, a two-point trim at 25 and 85 C of Iref alone left 1.94 C at tt. Ten units of W 5 L 2.8 cut it to 0.64 C (section 1). The ring is now the larger term. Its period behaves as a/I + b, with b = 32.6 ns at tt, 47.0 ns at ss_cold and 30.9 ns at ff_hot against a period near 200 ns, so f is compressed at cold, where the current is high. Fed with a current that falls 0.38 %/C, the ring alone reads +3.4 C off at -40 C at tt and +14.2 C at ss (benches/studies/ring_linearity.tcl, schematic). The buffers' own delay explains only about 7 ns of b. The rest is charge that the sources and switches move during each ramp, growing with the current: at 1 uA the falling node's nfet source carried 1.35 uA in transient against 1.06 uA at DC with the same bias. Eight variants of switch, buffer, source and capacitor sizes brought b no lower than 19.9 ns, and each made the ring's trimmed error worse, because they upset the balance of its temperature terms (2.16). A redesign of the starved stage (cascoded or longer sources, decoupled bias nodes) is needed before the trim_error row can be met. On the whole macro with the new reference and no mismatch, the trimmed bench reads 2.60 C at -40 C at tt, 18.5 C at ss_cold and 3.48 C at ff_hot (`signoff sim ... trimmed --samples 0`, schematic).
 
 ### 3.2 Ring current and bias headroom
 The ring draws 3.37 uA from vreg at tt against the 3.0 uA of the plan, because the first buffer inverters conduct through the slow ramp (about 1.4 uA). At ff_hot the low-threshold devices' leakage and crowbar bring it to 10.5 uA, which the regulator carries. At ss_cold the ring's pfet bias node vbp sits at 0.29 V at 1 uA and 0.15 V at 2 uA, under the 0.3 V that the plan asks of its nfet sink. These come from a scratch characterisation of ts_ring.
 
 ### 3.3 Frequency against ring current
 The period behaves as a/I plus about 28 ns of buffer delay, so f at 2 uA is 12 % below twice f at 1 uA (scratch, tt). The trim steps are therefore not equal in frequency, which the code search absorbs with its check read.
+
+### 3.4 Mismatch of the ring
+The untrimmed frequency sigma is 7.2 % of the mean in 30 samples at tt (mismatch bench, schematic, with the first reference), against 0.42 % for iout / Iref and 0.15 % for Iref. The ring's small sources (0.75/1.5) and switches set it. The same samples spread the trimmed error from 2.6 to 11.0 C (trimmed bench, first reference), so the case of the second review R2-1 holds for the ring as well as for the mirrors.
