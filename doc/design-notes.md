@@ -104,3 +104,12 @@ The period behaves as a/I plus about 28 ns of buffer delay, so f at 2 uA is 12 %
 
 ### 3.4 Mismatch of the ring
 The untrimmed frequency sigma is 7.2 % of the mean in 30 samples at tt (mismatch bench, schematic, with the first reference), against 0.42 % for iout / Iref and 0.15 % for Iref. The ring's small sources (0.75/1.5) and switches set it. The same samples spread the trimmed error from 2.6 to 11.0 C (trimmed bench, first reference), so the case of the second review R2-1 holds for the ring as well as for the mirrors.
+
+## 4. Attempts on rows not met
+
+Each attempt on a row that is still unmet is recorded here, with its figure.
+
+| Row | Attempt | What was tried | Figure after it |
+|---|---|---|---|
+| mismatch_trim_error | 1 | Reference curvature: M1 from 32 units of W 5 L 2 to 10 units of W 5 L 2.8 | With no mismatch, 2.60 C at tt, 18.5 C at ss_cold, 3.48 C at ff_hot (trimmed bench); unmet |
+| mismatch_trim_error | 2 | Ring fixed delay: eight variants of switch, buffer, source and node capacitor sizes (section 3.1) | b no lower than 19.9 ns at tt, and the ring's own trimmed error worse in every variant, so none was kept; unmet |
