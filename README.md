@@ -39,7 +39,30 @@ The macro's pins are listed in the following table. The analog core is the subci
 
 ## 3. Results
 
-RESULTS
+The figures below come from `.ci/run` on a clean clone of commit f9c3f32, which ran `signoff run signoff/yuctsense.toml` at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Every analog figure is from the schematic with estimated wire loads, because the core is not drawn yet. No figure comes from the model, which is not built yet. The worst corner is given for each row.
+
+| Row | Limit | Worst | Unit | Where | View | Status |
+|---|---|---|---|---|---|---|
+| frequency_typical | 4.5 to 5.5 | 4.909 | MHz | tt | schematic | met |
+| frequency_code | at most 3 | 1.517 | % | tt, 25 C | schematic | met |
+| slope | at least 0.1 | 0.137 | %/C | ss_cold | schematic | met on the schematic |
+| supply_error | at most 3 | 1.778 | C | ss_cold | schematic | met on the schematic |
+| settle | at most 20 | 8.49 | us | ss_cold, 1 us ramp | schematic | met |
+| count | at most 1 | 0.414 | counts | ss_cold | schematic with the RTL | met |
+| idle_current | at most 12 | 7.669 | uA | tt | schematic | met |
+| regulator_phase_margin | at least 45 | 69.5 | deg | ff_hot | schematic | met |
+| reference_startup | at most 20 | 7.66 | us | ss_cold, 1 us ramp | schematic | met |
+| logic_bench | at most 0 | 0 | failures | Icarus | RTL | met |
+| logic_reset | at most 0 | 0 | outputs | Icarus | RTL | met |
+| frequency_sigma (stretch) | at most 0.03 | 0.069 | sigma/mean | tt, 30 samples | schematic | missed |
+| ring_drift | at most 0.03 | 0.0221 | %/C | ff_hot | schematic | met |
+| ref_y_headroom | at least 0.3 | 0.598 | V | ss_cold | schematic | met |
+| ref_z_minus_x | at least 0.1 | 0.146 | V | ss_cold | schematic | met |
+| mismatch_trim_error | at most 2.5 | 10.45 | C | tt, sample 6 of 30 | schematic | missed, pending |
+| trim_error, trim_error_0_70, model_agreement | | | C | | model | not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | | | | | flow | not built |
+
+The rows ring_drift, ref_y_headroom, ref_z_minus_x and mismatch_trim_error are the project's own, from the design review. The macro meets its main function and every stability and start-up row at all three corners. Its error after a two-point trim does not meet 2.5 C yet: with no mismatch the trimmed bench reads 2.6 C at tt and 18.5 C at ss_cold at -40 C, because the ring's fixed delay compresses the frequency at cold. The design notes (section 3) give the analysis, and signoff/pending lists every row and part still open. The logic bench drives fring from fixed-frequency sources in Icarus, because the real-number model is not built yet.
 
 ## 4. Setting up and running
 

@@ -91,6 +91,15 @@ The trimmed error is a small difference of currents. At the default reltol a 0.0
 ### 2.24 Bias nodes of the ring kicked by the switches
 Without decoupling, the ring's iring gate node moves 40 to 50 mV each period and its vbp node 45 to 60 mV, because each nfet switch's source swings about 0.3 V and couples through the source device's Cgs (scratch probe, tt). A 0.5 pF MIM on each node cuts this to about 3 mV, but did not lower the fixed delay on its own, and is not in the cell yet.
 
+### 2.25 Code drivers written as behavioural sources
+The first drivers set each code bit with a B source, v(vdd) * {code - 2 * floor(code / 2)}, which ngspice evaluated wrongly (code0 at 8 V), so code 10 ran as code 15 and the macro read 5.64 MHz. The bits are now parameters of the driver subcircuit and drive controlled sources, and the macro reads 4.91 MHz (macro, tt).
+
+### 2.26 Settling transients in the supply staircase
+With 50 ns steps held 2.5 us, the frequency after each step was 13 % off and still 1.5 % off when read, because vreg dips 120 mV while the regulator slews its pass gate at 0.3 V/us. The supply error read 8.0 C at tt. Steps now ramp in 0.5 us and are held 4.5 us, and the supply bench reads 1.35 C at tt (supply, tt).
+
+### 2.27 Time-step jitter of the frequency
+At a 2 ns maximum step the period of the ring jitters by 0.4 % from one period to the next, and by 0.07 % at 0.5 ns (scratch, ss_cold, -40 C). The jitter is numerical. It made the supply error at ss_cold read 3.72 C on five windows of seven periods, so the supply bench runs at a 1 ns step (1.78 C at ss_cold), and the startup bench reads the frequency as a counter with a 1 us gate reads it (9.56 us at ss_cold before, settling to 8.49 us with the new reference). The mean frequency also moves by up to 0.35 % between step settings, which is within the frequency rows but not negligible for absolute figures.
+
 ## 3. Open concerns
 
 ### 3.1 Curvature of the frequency
@@ -113,3 +122,26 @@ Each attempt on a row that is still unmet is recorded here, with its figure.
 |---|---|---|---|
 | mismatch_trim_error | 1 | Reference curvature: M1 from 32 units of W 5 L 2 to 10 units of W 5 L 2.8 | With no mismatch, 2.60 C at tt, 18.5 C at ss_cold, 3.48 C at ff_hot (trimmed bench); unmet |
 | mismatch_trim_error | 2 | Ring fixed delay: eight variants of switch, buffer, source and node capacitor sizes (section 3.1) | b no lower than 19.9 ns at tt, and the ring's own trimmed error worse in every variant, so none was kept; unmet |
+
+## 5. Bench times
+
+The run of `.ci/run` on commit f9c3f32 took 1146 s for the specification table and 41 s for the planted fault, on 8 cores. The wall time of each bench, summed over its runs, is given in the following table (benches/times.tcl). The trimmed bench's 30 samples at four temperatures are the largest share.
+
+| Bench | Runs | Mean s | Total s |
+|---|---|---|---|
+| trimmed | 30 | 115 | 3445 |
+| supply | 3 | 497 | 1492 |
+| tempco | 3 | 321 | 964 |
+| startup | 6 | 151 | 907 |
+| mismatch | 30 | 28 | 848 |
+| testmode | 3 | 174 | 521 |
+| fcode | 3 | 68 | 205 |
+| ringdrift | 3 | 68 | 204 |
+| regloop | 3 | 32 | 97 |
+| refstart | 6 | 11 | 64 |
+| current | 1 | 55 | 55 |
+| macro | 1 | 25 | 25 |
+| logic | 1 | 6 | 6 |
+| refop | 3 | 2 | 5 |
+
+Against the plan's CPU budgets, supply (about 8 minutes a corner against 3), tempco (5 against 4) and startup (2.5 a run against 2) run over. The reference and trim mirror hold about 250 transistors as repeated instances, which dominates the cost of every whole-macro point.
