@@ -144,4 +144,4 @@ The run of `.ci/run` on commit f9c3f32 took 1146 s for the specification table a
 | logic | 1 | 6 | 6 |
 | refop | 3 | 2 | 5 |
 
-Against the plan's CPU budgets, supply (about 8 minutes a corner against 3), tempco (5 against 4) and startup (2.5 a run against 2) run over. The reference and trim mirror hold about 250 transistors as repeated instances, which dominates the cost of every whole-macro point.
+Against the plan's CPU budgets, supply (about 8 minutes a corner against 3), tempco (5 against 4) and startup (2.5 a run against 2) run over. The longest supply run took 525 s at ff_hot, so the bench's time-out was raised from 9 to 20 minutes, tempco's from 12 to 15 and startup's from 6 to 10, to leave room on a slower machine. The reference and trim mirror hold about 250 transistors as repeated instances, which dominates the cost of every whole-macro point.
