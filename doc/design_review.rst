@@ -104,8 +104,8 @@ second review's cases are numbered R2-n.
 The case held for the plan. A mirror offset dV scales the ring current by
 exp(dV / (n kT/q)), so the offset's share of the frequency changes as 1/T and
 bends the line that the two-point trim draws. The trim mirror was sized for
-it: iout / Iref has a sigma of 0.42 % in 30 samples at tt, about 0.15 mV
-referred to a gate, against a budget of 0.3 mV.
+it: iout / Iref has a sigma of 0.57 % in 30 samples at tt with the present
+reference, about 0.2 mV referred to a gate, against a budget of 0.3 mV.
 
 The row mismatch_trim_error of the project's configuration runs each of the
 30 mismatch samples of the trimmed bench at -40, 25, 85 and 125 C, trims it

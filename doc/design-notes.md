@@ -11,7 +11,7 @@ Each decision below gives the figure that settled it, with the bench and corner 
 | ts_ref | Mirror unit pfet_01v8 W 16 L 2, short and wide | Z - X 0.179 V at ss_cold; W 4 L 4 left 0.10 V | refop, ss_cold, schematic |
 | ts_ref | Start-up sense of half of M1 (5 units now, 16 of 32 before) | A sense of a quarter of M1 lost to the pull-up at ff with high resistors and leaked 117 nA through the injector | scratch, ff high R |
 | ts_ldo | OTA tail of 3 M1 units | 0.33 uA at tt | refop, tt |
-| ts_trim | Mirror offset | iout/Iref sigma 0.42 %, about 0.15 mV referred to a gate, 30 samples | scratch, tt_mm |
+| ts_trim | Mirror offset | iout/Iref sigma 0.42 % with the first reference and 0.57 % with the present one (the same seeds give the mirror other draws), about 0.2 mV referred to a gate, 30 samples | scratch, tt_mm |
 | ts_ldo | Pass device pfet_01v8_lvt W 24 L 1 | pfet_01v8 needs VSG 1.09 V at 5 uA at ss, -40 C, more than 1.62 - 1.2 V; lvt W 16 L 1 leaks 65 nA at ff, 125 C, 1.98 V with VSG = 0, against 1.4 uA for W 40 L 0.5 | scratch, ss and ff |
 | ts_ldo | Cc 1 pF, CL 2 pF | Loop gain 69 dB, unity gain 0.50 to 0.72 MHz, margin 59 deg at a 1.3 uA DC load, ss and ff, -40 and 125 C | scratch |
 
@@ -112,7 +112,7 @@ The ring draws 3.37 uA from vreg at tt against the 3.0 uA of the plan, because t
 The period behaves as a/I plus about 28 ns of buffer delay, so f at 2 uA is 12 % below twice f at 1 uA (scratch, tt). The trim steps are therefore not equal in frequency, which the code search absorbs with its check read.
 
 ### 3.4 Mismatch of the ring
-The untrimmed frequency sigma is 7.2 % of the mean in 30 samples at tt (mismatch bench, schematic, with the first reference), against 0.42 % for iout / Iref and 0.15 % for Iref. The ring's small sources (0.75/1.5) and switches set it. The same samples spread the trimmed error from 2.6 to 11.0 C (trimmed bench, first reference), so the case of the second review R2-1 holds for the ring as well as for the mirrors.
+The untrimmed frequency sigma is 7.2 % of the mean in 30 samples at tt (mismatch bench, schematic, with the first reference), against 0.57 % for iout / Iref and 0.17 % for Iref. The ring's small sources (0.75/1.5) and switches set it. The same samples spread the trimmed error from 2.6 to 11.0 C (trimmed bench, first reference), so the case of the second review R2-1 holds for the ring as well as for the mirrors.
 
 ## 4. Attempts on rows not met
 
