@@ -20,3 +20,16 @@ proc waveform {name {index 1}} {
     set rows [measure::read_table [run_file $name]]
     return [list [measure::column $rows 0] [measure::column $rows $index]]
 }
+
+# Frequency of each temperature's file PREFIX_T.txt from 3 to 5 us, printed
+# as freq_mhz_Tc (m for minus) and returned in order.
+proc sweep {prefix temperatures level} {
+    set frequencies {}
+    foreach temperature $temperatures {
+        lassign [waveform ${prefix}_$temperature.txt] times values
+        set frequency [measure::frequency $times $values $level 3e-6 5e-6]
+        lappend frequencies $frequency
+        measure::figure freq_mhz_[string map {- m} $temperature]c [expr {$frequency / 1e6}]
+    }
+    return $frequencies
+}

@@ -6,13 +6,7 @@ source [file join [file dirname [info script]] lib.tcl]
 
 set temperatures {-40 -25 -10 5 20 35 50 65 80 95 110 125}
 set level [expr {[setting VREF] / 2.0}]
-set frequencies {}
-foreach temperature $temperatures {
-    lassign [waveform ring_$temperature.txt] times values
-    set frequency [measure::frequency $times $values $level 3e-6 5e-6]
-    lappend frequencies $frequency
-    measure::figure freq_mhz_[string map {- m} $temperature]c [expr {$frequency / 1e6}]
-}
+set frequencies [sweep ring $temperatures $level]
 
 # iring is held at 1 uA, so the spread of f is the spread of f/iring.
 set low [tcl::mathfunc::min {*}$frequencies]

@@ -6,13 +6,7 @@ source [file join [file dirname [info script]] lib.tcl]
 
 set temperatures {-40 -25 -10 5 20 35 50 65 80 95 110 125}
 set level [expr {[setting VDD] / 2.0}]
-set frequencies {}
-foreach temperature $temperatures {
-    lassign [waveform fout_$temperature.txt] times values
-    set frequency [measure::frequency $times $values $level 3e-6 5e-6]
-    lappend frequencies $frequency
-    measure::figure freq_mhz_[string map {- m} $temperature]c [expr {$frequency / 1e6}]
-}
+set frequencies [sweep fout $temperatures $level]
 
 # Slope of each 15 C interval against its midpoint frequency, in %/C.
 set slopes {}

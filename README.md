@@ -1,6 +1,6 @@
 # yuctsense
 
-yuctsense is the on-die temperature sensor of a 1.8 V SKY130 microcontroller. It is a temperature-to-frequency hard macro with a production test mode. A threshold-referenced current falls with temperature, a five-bit mirror scales it by the frequency code, and it starves a buffered ring oscillator on a rail regulated to the chip's 1.2 V reference. The output fout runs near 5 MHz at 25 C and falls by about 0.35 %/C. In production test a small counter measures fout over a window of the tester clock and shifts the count out on tdo, and the microcontroller turns counts into degrees with two trim words.
+yuctsense is the on-die temperature sensor of a 1.8 V SKY130 microcontroller. It is a temperature-to-frequency hard macro with a production test mode. A threshold-referenced current falls with temperature, a five-bit mirror scales it by the frequency code, and it starves a buffered ring oscillator on a rail regulated to the chip's 1.2 V reference. The output fout runs near 5 MHz at 25 C and falls by 0.27 %/C on average from -40 to 125 C at tt (tempco bench of the run in section 3, schematic). In production test a small counter measures fout over a window of the tester clock and shifts the count out on tdo, and the microcontroller turns counts into degrees with two trim words.
 
 ## 1. Block diagram
 
@@ -62,7 +62,7 @@ The figures below come from `.ci/run` on a clean clone of commit f9c3f32, which 
 | trim_error, trim_error_0_70, model_agreement | | | C | | model | not built |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | | flow | not built |
 
-The rows ring_drift, ref_y_headroom, ref_z_minus_x and mismatch_trim_error are the project's own, from the design review. The macro meets its main function and every stability and start-up row at all three corners. Its error after a two-point trim does not meet 2.5 C yet: with no mismatch the trimmed bench reads 2.6 C at tt and 18.5 C at ss_cold at -40 C, because the ring's fixed delay compresses the frequency at cold. The design notes (section 3) give the analysis, and signoff/pending lists every row and part still open. The logic bench drives fring from fixed-frequency sources in Icarus, because the real-number model is not built yet.
+The rows ring_drift, ref_y_headroom, ref_z_minus_x and mismatch_trim_error are the project's own, from the design review. The macro meets its main function and every stability and start-up row at all three corners. Its error after a two-point trim does not meet 2.5 C yet: with no mismatch the trimmed bench, run alone at each corner, reads 2.6 C at tt and 18.5 C at ss_cold at -40 C (schematic), because the ring's fixed delay compresses the frequency at cold. The design notes (section 3) give the analysis, and signoff/pending lists every row and part still open. The logic bench drives fring from fixed-frequency sources in Icarus, because the real-number model is not built yet.
 
 ## 4. Setting up and running
 
