@@ -10,7 +10,7 @@
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
 set root   [pwd]
-set kit    /opt/pdk/sky130A/libs.tech/combined
+set kit    $::env(PDK_ROOT)/sky130A/libs.tech/combined
 set output [file join $root build studies ring_linearity]
 
 # ---------------------------------------------------------------- corners
@@ -53,7 +53,7 @@ proc write_deck {folder fet rescap vdd temperature} {
     foreach name $rescapNames {
         lappend lines ".include $kit/rescap/$name.spice"
     }
-    lappend lines ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lappend lines ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     foreach cell {ts_ring ts_outbuf} {
         lappend lines ".include $root/build/cells/$cell.spice"
     }
