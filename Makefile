@@ -6,6 +6,9 @@ SHELL    := /bin/bash
 BUILD    := build
 CELLS    := ts_ref ts_trim ts_ldo ts_ring ts_outbuf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN    := $(patsubst layout/%.tcl,%,$(wildcard layout/ts_*.tcl))
+CORE     := $(if $(wildcard layout/yuctsense.tcl),yuctsense)
 KITLIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
 CORNER ?= tt
@@ -49,7 +52,7 @@ unit:
 	tclsh tests/run.tcl
 	bash rtl/tests/run.sh
 
-signoff: netlist cosim
+signoff: netlist cosim layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; \
 	  echo "---- bench times of $$config"; \
@@ -59,6 +62,29 @@ signoff: netlist cosim
 
 check: unit signoff
 
+# ---------------------------------------------------------------- layout
+# Each cell's Magic script writes build/layout/CELL.gds; the core reads the
+# leaves' GDS, so it is drawn last. Checks and extraction go through signoff.
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(CORE:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -f $@ || { cat $(BUILD)/layout/$*.log; echo "layout: no GDS for $*"; exit 1; }
+
+$(CORE:%=$(BUILD)/layout/%.gds): $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+drc lvs: netlist layout
+	@status=0; for config in $(DRAWN:%=signoff/%.toml) $(CORE:%=signoff/core.toml); do \
+	  signoff run $$config --only $@ || status=1; \
+	done; exit $$status
+
+pex: netlist layout
+	@status=0; for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || status=1; \
+	done; \
+	for cell in $(CORE); do signoff extract signoff/core.toml $$cell || status=1; done; exit $$status
+
 # ---------------------------------------------------------------- parts not built yet
-layout drc lvs pex model flow trim:
+model flow trim:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
