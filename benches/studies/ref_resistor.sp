@@ -1,6 +1,6 @@
 * ref_resistor.sp  Reference slope with res_high_po against res_xhigh_po
 * ------------------------------------------------------------------------------
-* A study outside sign-off: ngspice -b benches/studies/ref_resistor.sp
+* A study outside sign-off: ngspice -b benches/studies/ref_resistor.sp, with PDK_ROOT set
 * Both references are the ts_ref core at its first sizes, with M1 as 32 units
 * of W 5 L 2. Each resistor segment is 27.5 kohm at 27 C (res_high_po
 * W 0.69 L 57.3, res_xhigh_po W 0.69 L 8.73). The start-up is left out, so a
@@ -8,7 +8,7 @@
 * settle at a false point of hundreds of volts, so check that vgs_xhigh stays
 * near 0.33 V at 27 C.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 
 * ---------------------------------------------------------------- reference core

@@ -85,7 +85,7 @@ The folders are listed in the following table.
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells, with the Tcl scripts that type out the regular ones |
+| cells/ | xschem leaf cells |
 | spice/ | yuctsense.spice, the top level |
 | benches/ | ngspice decks, their post scripts and the measurement library |
 | rtl/ | ts_testmode.sv, its clock gate and its Icarus tests |
