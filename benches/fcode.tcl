@@ -44,6 +44,7 @@ proc read_at {code} {
     if {[regexp -line {^\s*(Error|ERROR)\b.*$} $output line]} {
         error "fcode: ngspice at code $code: $line"
     }
+    check_operating_point $log
     lassign [waveform fout_$code.txt] times values
     return [measure::frequency $times $values [expr {[setting VDD] / 2.0}] 3e-6 5e-6]
 }

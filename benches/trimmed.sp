@@ -4,10 +4,12 @@
 .include lib/drive.sp
 .include ../spice/yuctsense.spice
 
+.param code = 10
+
 * ---------------------------------------------------------------- supplies and drivers
 vsupply vdd     0 {vdd}
 vrefsrc vrefsrc 0 {vref}
-xdrive  vdd vrefsrc vref code0 code1 code2 code3 code4 ts_drive code=10
+xdrive  vdd vrefsrc vref code0 code1 code2 code3 code4 ts_drive code={code}
 
 * ---------------------------------------------------------------- macro and load
 xdut  vdd 0 vref code0 code1 code2 code3 code4 fout yuctsense
@@ -15,11 +17,35 @@ xload vdd fout ts_load
 
 .ic v(xdut.xring.node0)=0
 
-* ---------------------------------------------------------------- temperature sweep
+* ---------------------------------------------------------------- code read at 25 C
+* The code is picked as the first insertion picks it, from a read at code 10
+* and 25 C, because the ring's compression depends on its frequency.
 .control
+save v(fout) v(vdd)
+option temp=25
+tran 0.5n 2.5u 0 1n
+let half = 0.5 * v(vdd)[0]
+meas tran read_start when v(fout)=$&half rise=1 td=1u
+meas tran read_stop  when v(fout)=$&half rise=6 td=1u
+let read_hz = 5 / (read_stop - read_start)
+let code_raw = floor(28 * 5e6 / read_hz - 18 + 0.5)
+let code_set = code_raw
+if code_set < 0
+  let code_set = 0
+end
+if code_set > 31
+  let code_set = 31
+end
+print read_hz code_raw code_set
+set code_value = $&code_set
+destroy all
+
+* ---------------------------------------------------------------- reads at the picked code
+alterparam code = $code_value
+reset
 foreach temperature -40 25 85 125
   option temp=$temperature
-  tran 0.5n 5u 0 2n
+  tran 0.5n 3u 0 1n
   wrdata fout_{$temperature}.txt v(fout)
   destroy all
 end

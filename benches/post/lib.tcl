@@ -15,6 +15,23 @@ proc run_file {name} {
     return [file join [setting DIR] $name]
 }
 
+# ---------------------------------------------------------------- operating point
+# ngspice falls back to source stepping or a transient operating point
+# without failing, and either can leave the ring or a latch in a false state.
+proc check_operating_point {log} {
+    if {![file readable $log]} {
+        error "post: no ngspice log $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{source stepping} {transient op}} {
+        if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} {
+            error "post: the operating point needed a fallback: [string trim $line]"
+        }
+    }
+}
+
 # Times and one column of a wrdata file, the column counted from 1.
 proc waveform {name {index 1}} {
     set rows [measure::read_table [run_file $name]]

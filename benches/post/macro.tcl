@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib.tcl]
+check_operating_point [run_file run.log]
 
 lassign [waveform fout.txt] times values
 set frequency [measure::frequency $times $values [expr {[setting VDD] / 2.0}] 3e-6 5e-6]

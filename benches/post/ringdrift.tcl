@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib.tcl]
+check_operating_point [run_file run.log]
 
 set temperatures {-40 -25 -10 5 20 35 50 65 80 95 110 125}
 set level [expr {[setting VREF] / 2.0}]

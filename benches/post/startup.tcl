@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib.tcl]
+check_operating_point [run_file run.log]
 
 set rows [measure::read_table [run_file startup.txt]]
 set times [measure::column $rows 0]

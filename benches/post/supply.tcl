@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib.tcl]
+check_operating_point [run_file run.log]
 
 set temperatures {-40 45 125}
 set windows {{7e-6 8.5e-6} {11.5e-6 13e-6} {16e-6 17.5e-6} {20.5e-6 22e-6} {25e-6 26.5e-6}}

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib.tcl]
+check_operating_point [run_file run.log]
 
 set level [expr {[setting VDD] / 2.0}]
 foreach temperature {-40 25 85 125} frequency [sweep fout {-40 25 85 125} $level] {
