@@ -23,11 +23,11 @@ xload vdd fout ts_load
 .control
 save v(fout) v(vdd)
 option temp=25
-tran 0.5n 2.5u 0 1n
+tran 0.5n 1.4u 0 2n
 let half = 0.5 * v(vdd)[0]
-meas tran read_start when v(fout)=$&half rise=1 td=1u
-meas tran read_stop  when v(fout)=$&half rise=6 td=1u
-let read_hz = 5 / (read_stop - read_start)
+meas tran read_start when v(fout)=$&half rise=1 td=0.6u
+meas tran read_stop  when v(fout)=$&half rise=4 td=0.6u
+let read_hz = 3 / (read_stop - read_start)
 let code_raw = floor(28 * 5e6 / read_hz - 18 + 0.5)
 let code_set = code_raw
 if code_set < 0
@@ -41,11 +41,15 @@ set code_value = $&code_set
 destroy all
 
 * ---------------------------------------------------------------- reads at the picked code
+* A trtol of 1 holds the truncation error of the period below 0.01 %. At the
+* default of 7 the mean frequency moved by up to 0.5 % with the step limit,
+* which the trim would read as degrees.
 alterparam code = $code_value
 reset
+option trtol=1
 foreach temperature -40 25 85 125
   option temp=$temperature
-  tran 0.5n 3u 0 1n
+  tran 0.5n 1.8u 0 2n
   wrdata fout_{$temperature}.txt v(fout)
   destroy all
 end

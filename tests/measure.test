@@ -263,4 +263,61 @@ test figure-nan {a figure with no number fails} -body {
     measure::figure freq_mhz NaN
 } -returnCodes error -match glob -result {*no number*}
 
+# ---------------------------------------------------------------- averaged steps
+# A rail of 1.2 V stepped by 10 mV up and down every 4 time units, answering
+# with a first-order lag of 0.5, plus a ripple of 2 mV that repeats every
+# 2 units, so it is the same in every window.
+proc stepped {ripple} {
+    set times {}
+    set values {}
+    set starts {2 6 10 14}
+    set signs {1 -1 1 -1}
+    for {set index 0} {$index <= 1800} {incr index} {
+        set time [expr {$index * 0.01}]
+        set level 1.2
+        foreach start $starts sign $signs {
+            if {$time >= $start} {
+                set lag [expr {0.01 * (1 - exp(-($time - $start) / 0.5))}]
+                set level [expr {$level + $sign * $lag}]
+            }
+        }
+        lappend times $time
+        lappend values [expr {$level + $ripple * sin(acos(-1) * $time)}]
+    }
+    return [list $times $values $starts $signs]
+}
+
+test sample-line {values between samples are interpolated} -body {
+    measure::sample {0 1 2} {0.0 1.0 4.0} {0.5 1.5 2.0}
+} -result {0.5 2.5 4.0}
+
+test sample-outside {a time outside the run fails} -body {
+    measure::sample {0 1 2} {0.0 1.0 4.0} {2.5}
+} -returnCodes error -match glob -result {*outside the run}
+
+test step-average-lag {the first-order answer comes back with its sign} -body {
+    lassign [stepped 0.0] times values starts signs
+    lassign [measure::step_average $times $values $starts $signs 1.0 3.0 0.5] offsets response
+    list [lindex $offsets 0] [expr {abs([lindex $response 0]) < 2e-5}] \
+        [format %.4f [lindex $response 4]] [format %.4f [lindex $response end]]
+} -result {-1.0 1 0.0086 0.0100}
+
+test step-average-ripple {a ripple that repeats in every window cancels} -body {
+    lassign [stepped 0.002] times values starts signs
+    lassign [measure::step_average $times $values $starts $signs 1.0 3.0 0.5] offsets response
+    lassign [stepped 0.0] times clean
+    lassign [measure::step_average $times $clean $starts $signs 1.0 3.0 0.5] offsets expected
+    expr {[tcl::mathfunc::max 0 {*}[lmap got $response want $expected {expr {abs($got - $want)}}]] < 1e-9}
+} -result 1
+
+test step-average-uneven {signs that do not cancel fail} -body {
+    lassign [stepped 0.0] times values starts signs
+    measure::step_average $times $values $starts {1 1 1 -1} 1.0 3.0 0.5
+} -returnCodes error -match glob -result {*do not alternate evenly}
+
+test step-average-count {a sign missing for a step fails} -body {
+    lassign [stepped 0.0] times values starts signs
+    measure::step_average $times $values $starts {1 -1} 1.0 3.0 0.5
+} -returnCodes error -match glob -result {*4 steps against 2 signs}
+
 cleanupTests

@@ -7,7 +7,7 @@ package require Tcl 8.6
 namespace eval measure {
     namespace export read_table column crossings frequency periods gated settle_time \
         first_crossing average sliding_mean overshoot margin_from_overshoot \
-        margin_from_loop figure
+        margin_from_loop figure sample step_average
 }
 
 # ---------------------------------------------------------------- reading
@@ -207,6 +207,59 @@ proc measure::sliding_mean {times values window step} {
         lappend smooth [average $times $values [expr {$time - $window}] $time]
     }
     return [list $grid $smooth]
+}
+
+# Values at the given times, linearly interpolated. The times must rise and
+# lie inside the run.
+proc measure::sample {times values wanted} {
+    set found {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    foreach time $wanted {
+        if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+            error "measure: time $time lies outside the run"
+        }
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $time} {
+            incr index
+        }
+        if {[lindex $times $index] > $time} {
+            error "measure: sample times must rise"
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        set share [expr {$t1 > $t0 ? ($time - $t0) / ($t1 - $t0) : 0.0}]
+        lappend found [expr {$v0 + $share * ($v1 - $v0)}]
+    }
+    return $found
+}
+
+# Response to repeated steps of alternating sign, averaged in phase: each
+# step's window, from before ahead of it to after behind it, is taken
+# relative to its mean over the part ahead of the step, and turned by the
+# step's sign. Whatever the steps do not cause (ripple, drift) averages
+# down, and what repeats with both signs alike cancels. Returns offsets and
+# the averaged response.
+proc measure::step_average {times values starts signs before after step} {
+    if {[llength $starts] != [llength $signs] || [llength $starts] == 0} {
+        error "measure: [llength $starts] steps against [llength $signs] signs"
+    }
+    if {[tcl::mathop::+ {*}$signs] != 0} {
+        error "measure: the step signs do not alternate evenly"
+    }
+    set offsets {}
+    for {set offset [expr {-$before}]} {$offset <= $after + 1e-3 * $step} {set offset [expr {$offset + $step}]} {
+        lappend offsets $offset
+    }
+    set sums [lrepeat [llength $offsets] 0.0]
+    foreach start $starts sign $signs {
+        set base [average $times $values [expr {$start - $before}] $start]
+        set window [sample $times $values [lmap offset $offsets {expr {$start + $offset}}]]
+        set sums [lmap sum $sums value $window {expr {$sum + $sign * ($value - $base)}}]
+    }
+    set count [llength $starts]
+    return [list $offsets [lmap sum $sums {expr {$sum / $count}}]]
 }
 
 # ---------------------------------------------------------------- loop stability

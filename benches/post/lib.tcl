@@ -15,16 +15,35 @@ proc run_file {name} {
     return [file join [setting DIR] $name]
 }
 
-# ---------------------------------------------------------------- operating point
-# ngspice falls back to source stepping or a transient operating point
-# without failing, and either can leave the ring or a latch in a false state.
-proc check_operating_point {log} {
+# ---------------------------------------------------------------- ngspice log
+proc read_log {log} {
     if {![file readable $log]} {
         error "post: no ngspice log $log"
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# The last value that ngspice printed as "name = number" in a log.
+proc logged_value {log name} {
+    set text [read_log $log]
+    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text]
+    if {[llength $found] == 0} {
+        error "post: $log prints no $name"
+    }
+    set value [lindex $found end]
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+        error "post: $name = '$value' in $log is not a number"
+    }
+    return $value
+}
+
+# ngspice falls back to source stepping or a transient operating point
+# without failing, and either can leave the ring or a latch in a false state.
+proc check_operating_point {log} {
+    set text [read_log $log]
     foreach pattern {{source stepping} {transient op}} {
         if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} {
             error "post: the operating point needed a fallback: [string trim $line]"
@@ -38,13 +57,13 @@ proc waveform {name {index 1}} {
     return [list [measure::column $rows 0] [measure::column $rows $index]]
 }
 
-# Frequency of each temperature's file PREFIX_T.txt from 3 to 5 us, printed
-# as freq_mhz_Tc (m for minus) and returned in order.
-proc sweep {prefix temperatures level} {
+# Frequency of each temperature's file PREFIX_T.txt between from and to,
+# printed as freq_mhz_Tc (m for minus) and returned in order.
+proc sweep {prefix temperatures level from to} {
     set frequencies {}
     foreach temperature $temperatures {
         lassign [waveform ${prefix}_$temperature.txt] times values
-        set frequency [measure::frequency $times $values $level 3e-6 5e-6]
+        set frequency [measure::frequency $times $values $level $from $to]
         lappend frequencies $frequency
         measure::figure freq_mhz_[string map {- m} $temperature]c [expr {$frequency / 1e6}]
     }

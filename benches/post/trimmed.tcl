@@ -5,8 +5,17 @@
 source [file join [file dirname [info script]] lib.tcl]
 check_operating_point [run_file run.log]
 
+# ---------------------------------------------------------------- picked code
+# A part whose code falls outside 0 to 31 fails at the first insertion.
+set code [logged_value [run_file run.log] code_raw]
+if {$code < 0 || $code > 31} {
+    error "trimmed: the read at code 10 asks for code $code, outside 0 to 31"
+}
+measure::figure code [expr {int($code)}]
+
+# ---------------------------------------------------------------- reads and trim
 set level [expr {[setting VDD] / 2.0}]
-foreach temperature {-40 25 85 125} frequency [sweep fout {-40 25 85 125} $level] {
+foreach temperature {-40 25 85 125} frequency [sweep fout {-40 25 85 125} $level 0.8e-6 1.8e-6] {
     set measured($temperature) $frequency
 }
 
