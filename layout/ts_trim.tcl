@@ -259,7 +259,7 @@ foreach kind {B 4 3 2 1 0} {
     set x [expr {$cx + $hw}]
 }
 set right [expr {$cas_end + 400}]
-hwire metal2 [expr {$ys + 104}] [expr {$xa + 114}] $right
+hwire metal2 [expr {$ys + 104}] [expr {$xa + 114}] [expr {$right - 32}]
 
 # ---------------------------------------------------------------- code inverters
 # Each inverter sits under its switch, its drain line rising straight to the
