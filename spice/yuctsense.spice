@@ -11,9 +11,7 @@ xring vreg vss iring ring                                ts_ring
 xout  vreg vdd vss ring fout                             ts_outbuf
 
 * ---------------------------------------------------------------- estimated wire loads
-* Removed once the core is drawn and its extraction carries the real wiring.
-cwire_vbp   vbp   vss 8f
-cwire_vbc   vbc   vss 8f
+* Each is removed once both blocks on its net are drawn.
 cwire_vbn   vbn   vss 6f
 cwire_iring iring vss 5f
 cwire_ring  ring  vss 3f
