@@ -3,6 +3,7 @@
 
 .include lib/drive.sp
 .include ../spice/yuctsense.spice
+.include lib/nodeset.sp
 
 * ---------------------------------------------------------------- supply staircase
 * The corner's own supply first, then 1.62 to 1.98 V in steps of 90 mV.

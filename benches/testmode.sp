@@ -3,6 +3,7 @@
 
 .include lib/drive.sp
 .include ../spice/yuctsense.spice
+.include lib/nodeset.sp
 
 * ---------------------------------------------------------------- supplies and drivers
 vsupply vdd     0 {vdd}

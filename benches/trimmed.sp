@@ -3,6 +3,7 @@
 
 .include lib/drive.sp
 .include ../spice/yuctsense.spice
+.include lib/nodeset.sp
 
 .param code = 10
 
