@@ -13,7 +13,8 @@ yuctsense design review
 The plan was reviewed twice before circuit work, by reviewers who had only the
 specification and the plan. Each finding below has the case that broke the
 plan, its severity, the fix, and the test or run that covers it now. The
-second review's cases are numbered R2-n.
+second review's cases are numbered R2-n. DR9 came from the first circuit,
+and DR10 to DR14 from a review of the plan's sections that DR9 changed.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +88,66 @@ second review's cases are numbered R2-n.
      - The curvature is written b = beta - alpha r1 + r1^2 - r2 plus the
        ring's terms.
      - The model bench, not built yet.
+   * - DR9
+     - The first circuit's ring ran as a/iring + b with b = 32.6 ns at tt,
+       47.0 ns at ss_cold and 30.9 ns at ff_hot against a 200 ns period.
+       With no mismatch the trimmed macro read 2.6 C off at -40 C at tt and
+       18.5 C at ss_cold. The ring's pfet bias leg left saturation at
+       ss_cold above 1 uA.
+     - serious
+     - A delay fraction d = b f of at most 0.065 at tt, a bias leg that
+       stays saturated at code 31 at ss_cold, and three stage forms
+       compared on one ring bench before one is chosen.
+     - Bench ringchar (a, b, d, bias-leg headroom, row ring_trim_error),
+       bench trimmed with no mismatch at every corner (row
+       trimmed_error_nominal).
+   * - DR10
+     - A slope of b of 0.06 ns/C at fixed current moves the trimmed error at
+       -40 C by about 5 C, while ringdrift reads it as 0.03 %/C and passes.
+       A bow of 0.5 ns adds 1.1 C.
+     - serious
+     - The ring is held to its own trimmed error, fed with a current that
+       follows the reference's slope, with b's slope at most 6 ps/C and its
+       bow at most 0.25 ns, and frequency read to 0.05 %.
+     - Bench ringchar (row ring_trim_error at every corner, b's slope and
+       bow printed).
+   * - DR11
+     - Stage sources of 25 um2 sized for mismatch hold about 137 fF of gate
+       capacitance. A 0.3 V swing of their source pushes about 41 fC into a
+       node that needs 20 fC to reach the buffer's threshold.
+     - serious
+     - Each device is sized by its share of the period, and a stage may move
+       at most 5 % of C vreg/2 onto its node, so large gate capacitance
+       sits on terminals that never swing.
+     - Bench ringchar (charge share and ring current), frequency_sigma,
+       idle_current.
+   * - DR12
+     - A weak-inversion offset leaves about 0.26 C at -40 C for each 1 % at
+       27 C after the trim. The first circuit's worst of 30 samples moved
+       1.14 C for each 1 % of sigma, and the budget summed to 2.4 to 3.6 C.
+     - serious
+     - The budget carries 1.0 C for mismatch at the worst of 30 samples and
+       0.17 C for read quantisation. The ring's current-setting devices run
+       in strong inversion where headroom allows.
+     - Bench trimmed with 30 mismatch samples at tt (row
+       mismatch_trim_error), bench mismatch (row frequency_sigma).
+   * - DR13
+     - The first circuit's CI took 8838 CPU-s, 3445 of them in the trimmed
+       bench. Doubled by extraction, with the model, faults and flow, it
+       came to about 43 minutes on 8 cores.
+     - serious
+     - Each bench has a CPU budget, 200 CPU-minutes in all, so that CI also
+       finishes on a machine of two cores.
+     - The bench times of the CI log, recorded in the design notes.
+   * - DR14
+     - The model's b(1 + h1 dT) has no bow, worth 1.1 C at 0.5 ns, and a fit
+       at two currents hides that b depends on current (an effective 48.4 ns
+       against 30.9 ns, about 2.6 C).
+     - serious
+     - b gets a quadratic term, and a and b are fitted by least squares over
+       at least three currents, one of them the macro's own code-10 current.
+       The fit fails above a worst residual of 0.2 C.
+     - The model bench, not built yet (listed in signoff/pending).
    * - R2-1
      - A threshold offset in a weak-inversion mirror scales the current by
        exp(dV / (n kT/q)), which moves as 1/T. A 1 mV offset gives curvature
