@@ -15,10 +15,11 @@ set pass_l     1
 set pass_nf    4
 set cc_side    22
 # Cload (31 x 31 um) is over the generator's 30 um limit, so it is drawn as
-# four parallel units of 15.5 x 15.5 um with the same area.
+# four parallel units of 15.5 x 15.5 um with the same area, in one column
+# that fits over the reference's resistor array.
 set cl_side    15.5
-set cl_cols    2
-set cl_rows    2
+set cl_cols    1
+set cl_rows    4
 
 # ---------------------------------------------------------------- floorplan
 set yn     5.5
@@ -129,11 +130,12 @@ set cl_unit_h [expr {$cl_side + 0.4}]
 set cl_half_w [expr {($cl_cols * ($cl_unit_w + 1.2) - 1.2) / 2.0}]
 set cl_half_h [expr {($cl_rows * ($cl_unit_h + 1.2) - 1.2) / 2.0}]
 set cl_cx [expr {$cc_right + $cap_gap + $cl_half_w}]
-device C2 sky130_fd_pr__cap_mim_m3_1 $cl_cx $cap_y w $cl_side l $cl_side \
+set cl_cy [expr {$cl_half_h + 1.1}]
+device C2 sky130_fd_pr__cap_mim_m3_1 $cl_cx $cl_cy w $cl_side l $cl_side \
     nx $cl_cols ny $cl_rows bconnect 0
 set cl_left [expr {$cl_cx - $cl_half_w}]
-set cl_bottom [expr {$cap_y - $cl_half_h}]
-set cl_top [expr {$cap_y + $cl_half_h}]
+set cl_bottom [expr {$cl_cy - $cl_half_h}]
+set cl_top [expr {$cl_cy + $cl_half_h}]
 
 # Cload bottom plates joined into one vss plane
 for {set i 1} {$i < $cl_cols} {incr i} {
@@ -146,12 +148,15 @@ for {set j 1} {$j < $cl_rows} {incr j} {
 }
 
 # Cload top plates joined above the array, clear of the plate contact strips
-set tab_x0 [expr {$cl_left + 0.2 + $cl_side / 2.0 - 0.26}]
-set tab_x1 [expr {$tab_x0 + ($cl_cols - 1) * ($cl_unit_w + 1.2) + 0.52}]
-rect metal4 $tab_x0 [expr {$cl_top + 0.3}] $tab_x1 [expr {$cl_top + 1.1}]
+if {$cl_cols > 1} {
+    set tab_x0 [expr {$cl_left + 0.2 + $cl_side / 2.0 - 0.26}]
+    set tab_x1 [expr {$tab_x0 + ($cl_cols - 1) * ($cl_unit_w + 1.2) + 0.52}]
+    rect metal4 $tab_x0 [expr {$cl_top + 0.3}] $tab_x1 [expr {$cl_top + 1.1}]
+}
 
 # Cc bottom plate contact (vreg) to the Cload top plate
-set plate_y [expr {$cap_y + 5.0}]
+# at the middle of a Cload unit, clear of the gaps between units
+set plate_y [expr {$cl_bottom + ($cl_unit_h + 1.2) * floor(($cap_y - $cl_bottom) / ($cl_unit_h + 1.2)) + $cl_unit_h / 2.0}]
 rect metal4 [expr {$cc_right - 1.0}] [expr {$plate_y - 0.4}] \
     [expr {$cl_left + 0.8}] [expr {$plate_y + 0.4}]
 
