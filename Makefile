@@ -74,6 +74,15 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 $(CORE:%=$(BUILD)/layout/%.gds): $(DRAWN:%=$(BUILD)/layout/%.gds)
 
+# The core's LVS compares the whole macro in one file, without the top
+# level's estimated wire loads. The rule also names the layout target, so
+# that every target which draws the core writes its schematic too.
+CORE_NETLIST := $(CORE:%=$(BUILD)/core/%.spice)
+
+layout $(CORE_NETLIST): $(CELLS:%=$(BUILD)/cells/%.spice) spice/yuctsense.spice
+	$(if $(CORE_NETLIST),@mkdir -p $(BUILD)/core && { cat $(CELLS:%=$(BUILD)/cells/%.spice); \
+	  grep -v '^cwire' spice/yuctsense.spice; } > $(CORE_NETLIST))
+
 drc lvs: netlist layout
 	@status=0; for config in $(DRAWN:%=signoff/%.toml) $(CORE:%=signoff/core.toml); do \
 	  signoff run $$config --only $@ || status=1; \
