@@ -85,8 +85,16 @@ set names(ts_trim)   {vdd vss vbp vbc code0 code1 code2 code3 code4 iout}
 set names(ts_ldo)    {vdd vss vref fb vbn vreg}
 set names(ts_ring)   {vreg vss iring ring}
 set names(ts_outbuf) {vreg vdd vss in fout}
-foreach block $blocks {
-    read_block $block $names($block)
+# A block not drawn yet is left out with an empty size and its wires unmade.
+foreach block {ts_ref ts_trim ts_ldo ts_ring ts_outbuf} {
+    if {$block in $blocks} {
+        read_block $block $names($block)
+    } else {
+        set size($block) {0 0 0 0}
+        foreach name $names($block) {
+            set port($block,$name) {0 0}
+        }
+    }
 }
 
 proc has {args} {
@@ -153,7 +161,9 @@ set vss_x [expr {$right - 1.5}]
 # ---------------------------------------------------------------- code inputs
 foreach name {code0 code1 code2 code3 code4} {
     lassign [at ts_trim $name] x y
-    wire metal2 0 $y $x $y 0.16
+    if {[has ts_trim]} {
+        wire metal2 0 $y $x $y 0.16
+    }
     port_label $name 0 [expr {$y - 0.16}] 0.5 [expr {$y + 0.16}]
 }
 
@@ -161,7 +171,9 @@ foreach name {code0 code1 code2 code3 code4} {
 foreach {name xm} {vbp 9.0 vbc 7.0} {
     lassign [at ts_ref $name] x0 y0
     lassign [at ts_trim $name] x1 y1
-    dogleg $x0 $y0 $xm $y1 $x1
+    if {[has ts_ref ts_trim]} {
+        dogleg $x0 $y0 $xm $y1 $x1
+    }
 }
 
 # vbn runs down the channel, right along the gap under the reference, and
@@ -170,17 +182,23 @@ set gap_y [expr {[height ts_trim] + $block_gap / 2.0}]
 lassign [at ts_ref vbn] x0 y0
 lassign [at ts_ldo vbn] x1 y1
 lassign $origin(ts_ldo) ldo_x ldo_y
-dogleg $x0 $y0 5.0 $gap_y [expr {$ldo_x + 3.5}]
-dogleg [expr {$ldo_x + 3.5}] $gap_y [expr {$ldo_x + 3.5}] $y1 $x1
+if {[has ts_ref ts_ldo]} {
+    dogleg $x0 $y0 5.0 $gap_y [expr {$ldo_x + 3.5}]
+    dogleg [expr {$ldo_x + 3.5}] $gap_y [expr {$ldo_x + 3.5}] $y1 $x1
+}
 
 # ---------------------------------------------------------------- current, ring and output
 lassign [at ts_trim iout] x0 y0
 lassign [at ts_ring iring] x1
-wire metal2 $x0 $y0 $x1 $y0 0.16
+if {[has ts_trim ts_ring]} {
+    wire metal2 $x0 $y0 $x1 $y0 0.16
+}
 
 lassign [at ts_ring ring] x0 y0
 lassign [at ts_outbuf in] x1
-wire metal2 $x0 $y0 $x1 $y0 0.16
+if {[has ts_ring ts_outbuf]} {
+    wire metal2 $x0 $y0 $x1 $y0 0.16
+}
 
 lassign [at ts_outbuf fout] x0 y0
 wire metal2 $x0 $y0 $right $y0 0.16
@@ -196,18 +214,24 @@ set ring_rail [expr {$ring_oy + $rail_py}]
 # The regulator's own vss strip runs on metal3 over its vreg port, so the
 # port is left on metal2 before the drop.
 set drop_y [expr {$reg_y - 1.25}]
-wire metal2 $reg_x $reg_y $reg_x $drop_y
-via2 $reg_x $drop_y
-wire metal3 $reg_x $drop_y $reg_x $ring_rail 0.25
-via2 $reg_x $ring_rail
+if {[has ts_ldo ts_ring]} {
+    wire metal2 $reg_x $reg_y $reg_x $drop_y
+    via2 $reg_x $drop_y
+    wire metal3 $reg_x $drop_y $reg_x $ring_rail 0.25
+    via2 $reg_x $ring_rail
+}
 
 lassign [at ts_ldo fb] x0 y0
-dogleg $x0 $y0 [expr {$ldo_x + 1.5}] [expr {$ldo_y - 2.0}] $reg_x
-via2 $reg_x [expr {$ldo_y - 2.0}]
+if {[has ts_ldo]} {
+    dogleg $x0 $y0 [expr {$ldo_x + 1.5}] [expr {$ldo_y - 2.0}] $reg_x
+    via2 $reg_x [expr {$ldo_y - 2.0}]
+}
 
 set ring_end [expr {$ring_x + [lindex $size(ts_ring) 2] - 0.3}]
 lassign [at ts_outbuf vreg] x1 y1
-dogleg $ring_end $ring_rail [expr {$ring_end + $side_gap / 2.0}] $y1 $x1
+if {[has ts_ring ts_outbuf]} {
+    dogleg $ring_end $ring_rail [expr {$ring_end + $side_gap / 2.0}] $y1 $x1
+}
 
 lassign [at ts_ldo vref] x0 y0
 wire metal2 $x0 $y0 $right $y0 0.16
@@ -220,6 +244,9 @@ lassign [at ts_outbuf vdd] x0 y_low
 lassign [at ts_ref vdd] - y_high
 wire metal3 $vdd_x $y_low $vdd_x $y_high 0.3
 foreach {block name} {ts_ref vdd ts_trim vdd ts_outbuf vdd} {
+    if {![has $block]} {
+        continue
+    }
     lassign [at $block $name] - y
     lassign $origin($block) ox
     wire metal2 [expr {$ox + [lindex $size($block) 2] - 0.5}] $y $vdd_x $y
@@ -235,6 +262,9 @@ port_label vdd [expr {$right - 0.5}] [expr {$y0 - 0.2}] $right [expr {$y0 + 0.2}
 rect metal2 0 [expr {$bus_y - 0.6}] [expr {$vss_x + 0.3}] [expr {$bus_y + 0.6}]
 port_label vss 0 [expr {$bus_y - 0.6}] 0.5 [expr {$bus_y + 0.6}]
 foreach {block name} {ts_trim vss ts_ring vss ts_outbuf vss} {
+    if {![has $block]} {
+        continue
+    }
     lassign [at $block $name] x y
     wire metal2 $x $bus_y $x $y
 }
@@ -245,7 +275,9 @@ lassign [at ts_ldo vss] x0
 wire metal2 $x0 $ldo_vss $vss_x $ldo_vss
 via2 $vss_x $ldo_vss
 lassign [at ts_ref vss] - y0
-dogleg [expr {$ref_x + 0.3}] $y0 3.0 $bus_y 3.0
+if {[has ts_ref]} {
+    dogleg [expr {$ref_x + 0.3}] $y0 3.0 $bus_y 3.0
+}
 
 select top cell
 gds write yuctsense
