@@ -12,7 +12,6 @@ xout  vreg vdd vss ring fout                             ts_outbuf
 
 * ---------------------------------------------------------------- estimated wire loads
 * Each is removed once both blocks on its net are drawn.
-cwire_vbn   vbn   vss 6f
 cwire_iring iring vss 5f
 cwire_ring  ring  vss 3f
 cwire_vreg  vreg  vss 10f

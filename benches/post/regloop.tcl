@@ -34,11 +34,16 @@ set settled [measure::average $offsets $response 1.6e-6 1.9e-6]
 set overshoot [measure::overshoot $offsets $response 0.0 $settled 0.0]
 measure::figure ripple_pct [expr {100.0 * $ripple / $settled}]
 measure::figure overshoot_pct [expr {100.0 * $overshoot}]
+# A step whose overshoot does not stand three times clear of the ripple
+# shows no margin that can be trusted, so it counts as none. So does an
+# overshoot of the whole step or more, a loop that rings on.
 if {$overshoot * $settled < 3 * $ripple} {
-    error "regloop: overshoot [format %.3g [expr {$overshoot * $settled * 1e3}]] mV is under three times the ripple of [format %.3g [expr {$ripple * 1e3}]] mV"
+    puts stderr "regloop: overshoot [format %.3g [expr {$overshoot * $settled * 1e3}]] mV is under three times the ripple of [format %.3g [expr {$ripple * 1e3}]] mV"
+    set stepMargin 0.0
+} elseif {$overshoot >= 1} {
+    set stepMargin 0.0
+} else {
+    set stepMargin [measure::margin_from_overshoot $overshoot]
 }
-
-# An overshoot of the whole step or more is a loop that rings on, so no margin is left.
-set stepMargin [expr {$overshoot >= 1 ? 0.0 : [measure::margin_from_overshoot $overshoot]}]
 measure::figure pm_step_deg $stepMargin
 measure::figure pm_deg [expr {min($margin, $stepMargin)}]
