@@ -100,6 +100,24 @@ With 50 ns steps held 2.5 us, the frequency after each step was 13 % off and sti
 ### 2.27 Time-step jitter of the frequency
 At a 2 ns maximum step the period of the ring jitters by 0.4 % from one period to the next, and by 0.07 % at 0.5 ns (scratch, ss_cold, -40 C). The jitter is numerical. It made the supply error at ss_cold read 3.72 C on five windows of seven periods, so the supply bench runs at a 1 ns step (1.78 C at ss_cold), and the startup bench reads the frequency as a counter with a 1 us gate reads it (9.56 us at ss_cold before, settling to 8.49 us with the new reference). The mean frequency also moves by up to 0.35 % between step settings, which is within the frequency rows but not negligible for absolute figures.
 
+### 2.28 Truncation error of the ring's period
+At the default trtol of 7 the mean frequency of a 3 us read moved with the step limit by up to 0.5 %: 4.912 MHz at 1 ns, 4.938 at 2 ns, 4.939 at 0.5 ns and 4.951 at 0.25 ns (scratch run of the macro deck, tt, first ring). With trtol 1 and a 2 ns limit it read 4.9507 MHz, within 0.002 % of the 0.25 ns run, at about twice the cost. The trimmed bench reads its four temperatures at trtol 1, because the trim turns such an error into degrees.
+
+### 2.29 The regulator's step test read the ring's ripple
+A single 50 mV vref step at code 0 gave 1.07 % of overshoot 1.7 us after the step at ss_cold, far later than a loop near 1 MHz rings, while the smoothed vreg carried 0.94 mV p-p before the step. The bench now averages eight alternating 10 mV steps, 2 us apart, each taken against its own level before the step, and prints the ripple left ahead of the steps. A step whose overshoot is under three times that ripple counts as no margin. At 1.5 us spacing the previous step had not settled, which left 0.29 mV of drift ahead of each step (scratch, tt).
+
+### 2.30 A schematic fault on a drawn block
+Once ts_ldo was simulated from its layout, the planted fault that moved C1 in the schematic alone left the simulated circuit unchanged. The fault now changes the schematic and the layout script alike, so LVS still matches. Returning C1 to vss was not kept, because vreg reaches the load capacitor through C1's bottom plate in the layout, and a C1 of a quarter size only moved the margin to 69.8 deg at ff_hot. The kept fault ties C1's top plate to vreg, which shorts it (AC margin 2.2 deg at tt).
+
+### 2.31 Tap contacts of abutting guard rings
+Rows of different devices whose guard rings overlapped put two arrays of tap contacts out of step along the shared edge, 247 licon.2 errors in ts_ref and ts_trim. Such rows keep a 0.5 um gap, joined by li bridges, while rows of identical units still abut.
+
+### 2.32 Metal1 straps at row boundaries
+The metal1 straps of the unit rings ended 0.05 um apart at each boundary between stacked rows (85 m1.2 errors). A metal1 patch crosses each boundary.
+
+### 2.33 Trim ratio bench bias
+The first trim-ratio deck fed 1 uA into one unit diode, so each trim unit ran 28 times its design current. The bench diode is 28 units, giving 36 nA a unit, and vbc comes from a long pfet diode on 72 nA, as M5 of ts_ref.
+
 ## 3. Open concerns
 
 ### 3.1 Curvature of the frequency
