@@ -15,9 +15,14 @@ xdut vdd 0 vref code0 code1 code2 code3 code4 fout yuctsense
 .ic v(xdut.xring.node0)=0
 
 * ---------------------------------------------------------------- tester
-* clk_ref at 1.6 MHz gives the 10 us window of 16 cycles. Each tester
-* signal drives a kit inverter through 1 kohm, so its source is inverted.
-vclk  clk_src  0 pulse({vdd} 0 0 2n 2n 310.5n 625n)
+* clk_ref at 1.6 MHz gives the 10 us window of 16 cycles, which closes at
+* 13.75 us. From 14.15 us, in a low phase of both clocks, clk_ref runs at
+* 4 MHz, the pin's highest rate, so that the frame is shifted out in 6.5 us.
+* Each tester signal drives a kit inverter through 1 kohm, so its source is
+* inverted.
+vslow slow     0 pulse({vdd} 0 0 2n 2n 310.5n 625n)
+vfast fast     0 pulse({vdd} 0 14.15u 2n 2n 123n 250n)
+bclk  clk_src  0 v = time < 14.15u ? v(slow) : v(fast)
 vrst  rst_src  0 pwl(0 0 50n 0 52n {vdd} 400n {vdd} 402n 0)
 vtest test_src 0 pwl(0 {vdd} 1.5u {vdd} 1.502u 0)
 rclk  clk_src  clk_in  1k
@@ -40,12 +45,13 @@ aoutput [tdo_d] [tdo] to_analog
 xtdo tdo 0 0 vdd vdd tdo_load sky130_fd_sc_hd__inv_1
 
 * XSPICE cuts trtol to 1, which doubles the run time here. The analog
-* default of 7 holds the count.
-.option xtrtol=7
+* default of 7 holds the count. KLU runs this netlist about 15 % faster
+* than SPARSE.
+.option xtrtol=7 klu
 
 .control
 save fout clk_ref test_en tdo
-tran 1n 30u 0 2n
+tran 1n 21.5u 0 2n
 set wr_singlescale
 wrdata testmode.txt v(fout) v(clk_ref) v(test_en) v(tdo)
 .endc
