@@ -13,7 +13,7 @@ set supply [measure::column $rows 2]
 set ready [measure::first_crossing $times $supply [expr {min(1.62, [setting VDD]) - 1e-4}] rise]
 
 set end [lindex $times end]
-set final [measure::frequency $times [measure::column $rows 1] [expr {[setting VDD] / 2.0}] [expr {$end - 3e-6}] $end]
+set final [measure::frequency $times [measure::column $rows 1] [expr {[setting VDD] / 2.0}] [expr {$end - 2e-6}] $end]
 # The frequency is read as a counter with a 1 us gate reads it, so that the
 # period-to-period jitter of the time steps (0.7 % at a 2 ns step) does not
 # count as unsettled. Until the first gate after VDD is ready ends, the ring
