@@ -7,7 +7,7 @@ check_operating_point [run_file run.log]
 
 set temperatures {-40 -25 -10 5 20 35 50 65 80 95 110 125}
 set level [expr {[setting VDD] / 2.0}]
-set frequencies [sweep fout $temperatures $level 3e-6 5e-6]
+set frequencies [sweep fout $temperatures $level 0.5e-6 1.5e-6]
 
 # Slope of each 15 C interval against its midpoint frequency, in %/C.
 set slopes {}
