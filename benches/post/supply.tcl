@@ -6,21 +6,23 @@ source [file join [file dirname [info script]] lib.tcl]
 check_operating_point [run_file run.log]
 
 set temperatures {-40 45 125}
-set windows {{7e-6 8.5e-6} {11.5e-6 13e-6} {16e-6 17.5e-6} {20.5e-6 22e-6} {25e-6 26.5e-6}}
+set supplies     {1.62 1.71 1.80 1.89 1.98}
 
 # ---------------------------------------------------------------- frequencies
+# The corner's own supply gives the nominal frequency of the slope.
 foreach temperature $temperatures {
-    set rows [measure::read_table [run_file supply_$temperature.txt]]
-    set times [measure::column $rows 0]
-    set fout [measure::column $rows 1]
     set steps {}
-    foreach window $windows {
-        lassign $window from to
-        # The output swings to the supply of its own step.
-        set level [expr {[measure::average $times [measure::column $rows 2] $from $to] / 2.0}]
-        lappend steps [measure::frequency $times $fout $level $from $to]
+    foreach supply $supplies {
+        lassign [waveform supply_${temperature}_$supply.txt] times values
+        set frequency [measure::frequency $times $values [expr {$supply / 2.0}] 0.3e-6 1.3e-6]
+        lappend steps $frequency
+        if {abs($supply - [setting VDD]) < 1e-3} {
+            set nominal($temperature) $frequency
+        }
     }
-    set nominal($temperature) [measure::frequency $times $fout [expr {[setting VDD] / 2.0}] 2.5e-6 4e-6]
+    if {![info exists nominal($temperature)]} {
+        error "post: no supply of the sweep equals the corner's [setting VDD] V"
+    }
     set spread($temperature) [expr {[tcl::mathfunc::max {*}$steps] - [tcl::mathfunc::min {*}$steps]}]
 }
 
