@@ -15,7 +15,7 @@ CORNER ?= tt
 VDD    ?= 1.8
 TEMP   ?= 27
 
-.PHONY: netlist tb testmode check unit signoff cosim layout drc lvs pex model flow trim
+.PHONY: netlist tb testmode check unit signoff cosim layout drc lvs pex corners model flow trim
 
 # ---------------------------------------------------------------- netlists
 netlist: $(CELLS:%=$(BUILD)/cells/%.spice)
@@ -61,6 +61,21 @@ signoff: netlist cosim layout
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 check: unit signoff
+
+# ---------------------------------------------------------------- crossing corners
+# The shortest benches of the blocks at the four crossings, outside CI. The
+# corners are defined in signoff/crossings/, which make signoff does not read.
+CROSSINGS := sf_cold,fs_hot,ff_cold,ss_hot
+
+corners: netlist
+	@mkdir -p $(BUILD)/corners
+	@set -o pipefail; status=0; \
+	signoff sim signoff/crossings/crossings.toml ringdrift refop regloop trimmed \
+	  --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/corners/signoff \
+	  2>&1 | tee $(BUILD)/corners/sim.log || status=1; \
+	tclsh benches/corners.tcl $(BUILD)/corners/sim.log $(BUILD)/corners/signoff \
+	  > $(BUILD)/corners/table.md || status=1; \
+	cat $(BUILD)/corners/table.md; exit $$status
 
 # ---------------------------------------------------------------- layout
 # Each cell's Magic script writes build/layout/CELL.gds; the core reads the
