@@ -20,11 +20,13 @@ xload vdd fout ts_load
 
 * ---------------------------------------------------------------- code read at 25 C
 * The code is picked as the first insertion picks it, from a read at code 10
-* and 25 C, because the ring's compression depends on its frequency.
+* and 25 C, because the ring's compression depends on its frequency. The
+* read spans three periods down to 1.9 MHz, which would ask for a code
+* above 31.
 .control
 save v(fout) v(vdd)
 option temp=25
-tran 0.5n 1.4u 0 2n
+tran 0.5n 2.2u 0 2n
 let half = 0.5 * v(vdd)[0]
 meas tran read_start when v(fout)=$&half rise=1 td=0.6u
 meas tran read_stop  when v(fout)=$&half rise=4 td=0.6u
