@@ -5,9 +5,9 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_table column crossings frequency periods gated settle_time \
+    namespace export read_table read_value column crossings frequency periods gated settle_time \
         first_crossing average sliding_mean overshoot margin_from_overshoot \
-        margin_from_loop figure
+        margin_from_loop line_fit bow trim_errors worst value_at ramp_start figure
 }
 
 # ---------------------------------------------------------------- reading
@@ -48,6 +48,26 @@ proc measure::read_table {path} {
         error "measure: $path holds fewer than two rows"
     }
     return $rows
+}
+
+# The value of an operating point that wrdata wrote as one row of scale
+# and value.
+proc measure::read_value {path} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    set words [regexp -all -inline {\S+} $text]
+    if {[llength [split $text \n]] != 1 || [llength $words] != 2} {
+        error "measure: $path does not hold one row of two numbers"
+    }
+    set value [lindex $words 1]
+    if {![string is double -strict $value]} {
+        error "measure: $path: '$value' is not a number"
+    }
+    return [expr {double($value)}]
 }
 
 proc measure::column {rows index} {
@@ -275,6 +295,131 @@ proc measure::margin_from_loop {frequencies gains phases} {
         }
     }
     error "measure: the loop gain never falls through 0 dB"
+}
+
+# ---------------------------------------------------------------- fits
+# Least-squares line y = slope x + intercept, returned as {slope intercept}.
+proc measure::line_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "measure: [llength $xs] x values against [llength $ys] y values"
+    }
+    set count [llength $xs]
+    if {$count < 2} {
+        error "measure: a line needs two points at least, not $count"
+    }
+    set meanX [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set meanY [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+    }
+    if {$sxx == 0} {
+        error "measure: every x value is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$meanY - $slope * $meanX}]]
+}
+
+# Largest distance of a point from the least-squares line, as a magnitude.
+proc measure::bow {xs ys} {
+    lassign [line_fit $xs $ys] slope intercept
+    set largest 0.0
+    foreach x $xs y $ys {
+        set largest [expr {max($largest, abs($y - $slope * $x - $intercept))}]
+    }
+    return $largest
+}
+
+# Error in degrees at each temperature after a two-point trim: each value is
+# read back through the straight line that the two trim points define.
+proc measure::trim_errors {temperatures values first second} {
+    if {[llength $temperatures] != [llength $values]} {
+        error "measure: [llength $temperatures] temperatures against [llength $values] values"
+    }
+    foreach name {first second} {
+        set index [lsearch -exact -real $temperatures [set $name]]
+        if {$index < 0} {
+            error "measure: no value at the trim point [set $name] C"
+        }
+        set at($name) [lindex $values $index]
+    }
+    if {$at(first) == $at(second)} {
+        error "measure: the trim points give the same value"
+    }
+    set errors {}
+    foreach temperature $temperatures value $values {
+        set reading [expr {$first + ($value - $at(first)) * ($second - $first) / ($at(second) - $at(first))}]
+        lappend errors [expr {$reading - $temperature}]
+    }
+    return $errors
+}
+
+# The value of largest magnitude, with its sign.
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values to pick from"
+    }
+    set found [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($found)} {
+            set found $value
+        }
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------- ramps
+proc measure::value_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "measure: $time lies outside the run"
+    }
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$time <= $t1} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+# Start of the ramp that follows an edge at time edge: a line fitted to the
+# samples between levels low and high, on the first pass after the edge,
+# extrapolated back to the edge. Set against the level before the edge, it
+# gives the charge moved onto the node at the edge.
+proc measure::ramp_start {times values edge low high} {
+    if {$low >= $high} {
+        error "measure: the ramp window $low to $high is empty"
+    }
+    set xs {}
+    set ys {}
+    set started 0
+    set direction 0
+    foreach time $times value $values {
+        if {$time < $edge} {
+            continue
+        }
+        if {$value > $low && $value < $high} {
+            lappend xs $time
+            lappend ys $value
+            set started 1
+        } elseif {$started} {
+            set direction [expr {$value >= $high ? 1 : -1}]
+            break
+        }
+    }
+    if {$direction == 0 || [llength $xs] < 3} {
+        error "measure: no whole ramp through $low to $high after $edge"
+    }
+    lassign [line_fit $xs $ys] slope intercept
+    if {$slope * $direction <= 0} {
+        error "measure: the ramp after $edge turns back"
+    }
+    return [expr {$slope * $edge + $intercept}]
 }
 
 # ---------------------------------------------------------------- output

@@ -1,0 +1,59 @@
+* ringchar.sp  Ring period against current and temperature, with its load
+* ------------------------------------------------------------------------------
+
+.include lib/drive.sp
+
+* ---------------------------------------------------------------- supplies
+* vreg comes from the reference through 100 ohm onto the regulator's 2 pF.
+vsupply vdd     0 {vdd}
+vrefsrc vrefsrc 0 {vref}
+rreg    vrefsrc vreg 100
+xdecap  vreg 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+vmeter  vreg vreg_ring 0
+iring   vdd iring 1u
+
+* ---------------------------------------------------------------- ring and load
+xring vreg_ring 0 iring ring ts_ring
+xout  vreg vdd 0 ring fout   ts_outbuf
+xload vdd fout               ts_load
+
+.ic v(xring.node0)=0
+
+* ---------------------------------------------------------------- code-10 current
+* The trim output at code 10 and 25 C, from the trimop deck, and its slope.
+.param    code10 = 1u
+.csparam  code10 = {code10}
+
+* ---------------------------------------------------------------- sweep
+* Each run starts from its own operating point with node0 kicked low. The
+* maximum step is fixed at 0.4 ns, because the mean period moves with it
+* (0.14 % from 0.4 to 0.8 ns, 0.003 % from 0.4 to 0.2 ns).
+.control
+save v(ring) i(vmeter) v(xring.node1) v(xring.buf0)
+foreach temperature -40 25 85 125
+  option temp=$temperature
+  let current = code10 * (1 - 0.0038 * ($temperature - 25))
+  foreach point 1 2 10
+    if $point = 10
+      alter iring dc = $&current
+      tran 0.1n 4u 0 0.4n
+      wrdata ring_{$temperature}_{$point}.txt v(ring) i(vmeter)
+      if $temperature = 25
+        wrdata node_25_10.txt v(xring.node1) v(xring.buf0)
+      end
+    else
+      alter iring dc = {$point}u
+      tran 0.1n 4u 0 0.4n
+      wrdata ring_{$temperature}_{$point}.txt v(ring)
+    end
+    destroy all
+  end
+end
+
+* Off-state leakage at the hot end, with the ring's sources off.
+option temp=125
+alter iring dc = 0
+op
+let leak = i(vmeter)
+wrdata leak.txt leak
+.endc
