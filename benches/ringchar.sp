@@ -17,7 +17,8 @@ xring vreg_ring 0 iring ring ts_ring
 xout  vreg vdd 0 ring fout   ts_outbuf
 xload vdd fout               ts_load
 
-.ic v(xring.node0)=0
+.ic v(xring.node0)=0 v(xring.node1)={vref} v(xring.node2)=0 v(xring.node3)={vref}
++ v(xring.node4)=0
 
 * ---------------------------------------------------------------- code-10 current
 * The trim output at code 10 and 25 C, from the trimop deck, and its slope.
@@ -25,7 +26,8 @@ xload vdd fout               ts_load
 .csparam  code10 = {code10}
 
 * ---------------------------------------------------------------- sweep
-* Each run starts from its own operating point with node0 kicked low. The
+* Each run starts from its own operating point with the nodes held at
+* alternate rails. The
 * maximum step is fixed at 0.4 ns, because the mean period moves with it
 * (0.14 % from 0.4 to 0.8 ns, 0.003 % from 0.4 to 0.2 ns).
 .control
@@ -50,10 +52,10 @@ foreach temperature -40 25 85 125
   end
 end
 
-* Off-state leakage at the hot end, with the ring's sources off.
+* Off-state leakage at the hot end. With no current the ring stops in the
+* state that the initial conditions give, every node at a rail.
 option temp=125
 alter iring dc = 0
-op
-let leak = i(vmeter)
-wrdata leak.txt leak
+tran 0.1n 200n 0 0.4n
+wrdata leak.txt i(vmeter)
 .endc

@@ -116,6 +116,7 @@ foreach {edge kind} {fall rise rise fall} {
 measure::figure charge_share_pct [expr {max(abs($share(rise)), abs($share(fall)))}]
 
 # ---------------------------------------------------------------- leakage at 125 C
-set leak [expr {1e9 * [scalar leak]}]
+lassign [waveform leak.txt] times supply
+set leak [expr {1e9 * [measure::average $times $supply 100e-9 200e-9]}]
 measure::figure leak_na_125c $leak
 measure::figure leak_share_pct_125c [expr {100.0 * $leak / (1e3 * $ring(125))}]
