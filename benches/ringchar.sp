@@ -52,6 +52,18 @@ foreach temperature -40 25 85 125
   end
 end
 
+* Bias legs at the code-31 current (49/28 of code 10) at -40 C.
+option temp=-40
+let code31 = code10 * (1 + 0.0038 * 65) * 49 / 28
+alter iring dc = $&code31
+save v(xring.vbp) v(iring)
+op
+wrdata bias_vbp.txt v(xring.vbp)
+wrdata bias_diode.txt v(iring)
+let sink_vdsat = @m.xring.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+wrdata bias_vdsat.txt sink_vdsat
+destroy all
+
 * Off-state leakage at the hot end. With no current the ring stops in the
 * state that the initial conditions give, every node at a rail.
 option temp=125

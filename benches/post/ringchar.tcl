@@ -115,6 +115,15 @@ foreach {edge kind} {fall rise rise fall} {
 }
 measure::figure charge_share_pct [expr {max(abs($share(rise)), abs($share(fall)))}]
 
+# ---------------------------------------------------------------- bias headroom
+# The pfet bias leg's nfet sink MB has vbp on its drain.
+set vbp   [scalar bias_vbp]
+set vdsat [scalar bias_vdsat]
+measure::figure code31_diode_v_m40c [scalar bias_diode]
+measure::figure code31_sink_vds_v_m40c $vbp
+measure::figure code31_sink_vdsat_v_m40c $vdsat
+measure::figure code31_sink_margin_v_m40c [expr {$vbp - $vdsat}]
+
 # ---------------------------------------------------------------- leakage at 125 C
 lassign [waveform leak.txt] times supply
 set leak [expr {1e9 * [measure::average $times $supply 100e-9 200e-9]}]
