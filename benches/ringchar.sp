@@ -27,10 +27,13 @@ xload vdd fout               ts_load
 
 * ---------------------------------------------------------------- sweep
 * Each run starts from its own operating point with the nodes held at
-* alternate rails. The
-* maximum step is fixed at 0.4 ns, because the mean period moves with it
-* (0.14 % from 0.4 to 0.8 ns, 0.003 % from 0.4 to 0.2 ns).
+* alternate rails, and the bias nodes settle within 1 us. The mean period
+* moves with the time step: at the default tolerances it rose 0.46 % from a
+* 0.4 ns to a 0.2 ns maximum step. With trtol 1 and reltol 1e-4 the two
+* steps agree within 0.051 % at every point of the sweep (tt), so the sweep
+* runs at those tolerances and a 0.4 ns step.
 .control
+option trtol=1 reltol=1e-4
 save v(ring) i(vmeter) v(xring.node1) v(xring.buf0)
 foreach temperature -40 25 85 125
   option temp=$temperature
@@ -38,14 +41,14 @@ foreach temperature -40 25 85 125
   foreach point 1 2 10
     if $point = 10
       alter iring dc = $&current
-      tran 0.1n 4u 0 0.4n
+      tran 0.1n 3.2u 0 0.4n
       wrdata ring_{$temperature}_{$point}.txt v(ring) i(vmeter)
       if $temperature = 25
         wrdata node_25_10.txt v(xring.node1) v(xring.buf0)
       end
     else
       alter iring dc = {$point}u
-      tran 0.1n 4u 0 0.4n
+      tran 0.1n 3.2u 0 0.4n
       wrdata ring_{$temperature}_{$point}.txt v(ring)
     end
     destroy all

@@ -9,7 +9,7 @@ set points       {1 2 10}
 set vreg         [setting VREF]
 set level        [expr {$vreg / 2.0}]
 set from         1.0e-6
-set to           4.0e-6
+set to           3.2e-6
 set slope        -0.0038
 
 proc label {temperature} {
@@ -44,7 +44,7 @@ foreach temperature $temperatures {
     set ys {}
     foreach point $points {
         lassign [waveform ring_${temperature}_$point.txt] times values
-        set frequency [measure::frequency $times $values $level $from $to 6]
+        set frequency [measure::frequency $times $values $level $from $to 5]
         set f($temperature,$point) $frequency
         set name [expr {$point == 10 ? "code10" : "${point}ua"}]
         measure::figure f_mhz_${name}_[label $temperature] [expr {$frequency / 1e6}]
