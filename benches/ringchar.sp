@@ -23,7 +23,9 @@ xload vdd fout               ts_load
 * ---------------------------------------------------------------- code-10 current
 * The trim output at code 10 and 25 C, from the trimop deck, and its slope.
 .param    code10 = 1u
+.param    slope  = -0.0038
 .csparam  code10 = {code10}
+.csparam  slope  = {slope}
 
 * ---------------------------------------------------------------- sweep
 * Each run starts from its own operating point with the nodes held at
@@ -37,7 +39,7 @@ option trtol=1 reltol=1e-4
 save v(ring) i(vmeter) v(xring.node1) v(xring.buf0)
 foreach temperature -40 25 85 125
   option temp=$temperature
-  let current = code10 * (1 - 0.0038 * ($temperature - 25))
+  let current = code10 * (1 + slope * ($temperature - 25))
   foreach point 1 2 10
     if $point = 10
       alter iring dc = $&current
@@ -57,7 +59,7 @@ end
 
 * Bias legs at the code-31 current (49/28 of code 10) at -40 C.
 option temp=-40
-let code31 = code10 * (1 + 0.0038 * 65) * 49 / 28
+let code31 = code10 * (1 - slope * 65) * 49 / 28
 alter iring dc = $&code31
 save v(xring.vbp) v(iring)
 op

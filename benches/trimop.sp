@@ -18,8 +18,11 @@ cwire_vbp vbp 0 8f
 cwire_vbc vbc 0 8f
 
 .control
-option temp=25
-op
-let trim = i(vtrim)
-wrdata code10.txt trim
+foreach temperature -40 25 85 125
+  option temp=$temperature
+  op
+  let trim = i(vtrim)
+  wrdata code10_{$temperature}.txt trim
+  destroy all
+end
 .endc

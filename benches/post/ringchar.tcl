@@ -10,7 +10,6 @@ set vreg         [setting VREF]
 set level        [expr {$vreg / 2.0}]
 set from         1.0e-6
 set to           3.2e-6
-set slope        -0.0038
 
 proc label {temperature} {
     return [string map {- m} $temperature]c
@@ -21,7 +20,12 @@ proc scalar {name} {
 }
 
 # ---------------------------------------------------------------- code-10 current
-set code10 [expr {[scalar code10] * 1e6}]
+set code10 [expr {[scalar code10_25] * 1e6}]
+set slope [scalar slope]
+if {$slope > -0.001 || $slope < -0.01} {
+    error "ringchar: the trim output's slope of [expr {100 * $slope}] %/C is no reference's"
+}
+measure::figure current_slope_pct [expr {100 * $slope}]
 if {$code10 < 0.2 || $code10 > 5} {
     error "ringchar: code-10 current of $code10 uA is outside any trim setting"
 }
