@@ -6,9 +6,11 @@
 * ---------------------------------------------------------------- supplies and bench bias
 * The OTA tail takes vbn from a diode like the reference's M1 at 1 uA, and the
 * ring runs at the code-0 current, 18/28 of that, its lightest load.
-* vref steps by 10 mV up and down every 2 us from 2 us on, eight steps in all.
+* vref steps by 40 mV up and down every 2 us from 2 us on, eight steps in
+* all. At 10 mV the ring's ripple left after averaging, 0.36 mV at ff_hot,
+* hid the loop's 2.6 % overshoot.
 vsupply vdd     0 {vdd}
-vrefsrc vrefsrc 0 pulse({vref} {vref + 0.01} 2u 10n 10n 1.99u 4u)
+vrefsrc vrefsrc 0 pulse({vref} {vref + 0.04} 2u 10n 10n 1.99u 4u)
 rref    vrefsrc vref 10k
 ibias   vdd vbn 1u
 xbias[9:0] vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2.8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -23,6 +25,8 @@ xload vdd fout ts_load
 vprobe fb vreg dc 0 ac 1
 
 .ic v(xring.node0)=0
+.nodeset v(vreg)={vref} v(iring)=0.55 v(xring.vbp)={vref - 0.67}
+.option klu
 
 * ---------------------------------------------------------------- loop gain and steps
 * With fb a gate, one voltage probe gives the loop gain exactly: -v(vreg)/v(fb).

@@ -23,27 +23,26 @@ lassign [measure::sliding_mean $times [measure::column $rows 1] $period 10e-9] g
 set starts {}
 set signs {}
 for {set step 0} {$step < 8} {incr step} {
-    lappend starts [expr {2.0e-6 + 5e-9 + 2.0e-6 * $step}]
+    lappend starts [expr {2.0e-6 + 2.0e-6 * $step}]
     lappend signs [expr {$step % 2 == 0 ? 1 : -1}]
 }
 lassign [measure::step_average $grid $smooth $starts $signs 0.5e-6 1.95e-6 10e-9] offsets response
 
-set ahead [lmap offset $offsets value $response {expr {$offset <= 0 ? $value : [continue]}}]
+set ahead [lmap offset $offsets value $response {expr {$offset < -5e-9 ? $value : [continue]}}]
 set ripple [expr {[tcl::mathfunc::max {*}$ahead] - [tcl::mathfunc::min {*}$ahead]}]
 set settled [measure::average $offsets $response 1.6e-6 1.9e-6]
 set overshoot [measure::overshoot $offsets $response 0.0 $settled 0.0]
 measure::figure ripple_pct [expr {100.0 * $ripple / $settled}]
 measure::figure overshoot_pct [expr {100.0 * $overshoot}]
-# A step whose overshoot does not stand three times clear of the ripple
-# shows no margin that can be trusted, so it counts as none. So does an
-# overshoot of the whole step or more, a loop that rings on.
-if {$overshoot * $settled < 3 * $ripple} {
-    puts stderr "regloop: overshoot [format %.3g [expr {$overshoot * $settled * 1e3}]] mV is under three times the ripple of [format %.3g [expr {$ripple * 1e3}]] mV"
-    set stepMargin 0.0
-} elseif {$overshoot >= 1} {
-    set stepMargin 0.0
-} else {
-    set stepMargin [measure::margin_from_overshoot $overshoot]
+# An overshoot that does not stand three times clear of the ripple cannot
+# be told from it, so the step is then read as the largest overshoot the
+# ripple could hide, three times the ripple, which bounds the margin from
+# below. An overshoot of the whole step or more is a loop that rings on.
+set resolved [expr {$overshoot * $settled >= 3 * $ripple}]
+measure::figure step_resolved $resolved
+if {!$resolved} {
+    set overshoot [expr {3 * $ripple / $settled}]
 }
+set stepMargin [expr {$overshoot >= 1 ? 0.0 : [measure::margin_from_overshoot $overshoot]}]
 measure::figure pm_step_deg $stepMargin
 measure::figure pm_deg [expr {min($margin, $stepMargin)}]
