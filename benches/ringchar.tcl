@@ -56,7 +56,7 @@ set shares [lmap temperature $temperatures {
 }]
 set slope [lindex [measure::line_fit [lmap temperature $temperatures {expr {$temperature - 25}}] $shares] 0]
 set channel [open [run_file slope.txt] w]
-puts $channel $slope
+puts $channel "0 $slope"
 close $channel
 run_deck ringchar [list {^\.param\s+code10\s*=.*$} ".param    code10 = $code10" \
                         {^\.param\s+slope\s*=.*$}  ".param    slope  = $slope"]
