@@ -1,0 +1,411 @@
+# ------------------------------------------------------------------------------
+# ts_ring.tcl  Layout of the five-stage starved ring and its bias legs
+# ------------------------------------------------------------------------------
+
+# ---------------------------------------------------------------- sizes
+# model w l of each device kind
+set source_p  {pfet_01v8_lvt 5    10}
+set source_n  {nfet_01v8_lvt 4    16}
+set switch_p  {pfet_01v8_lvt 0.42 0.5}
+set switch_n  {nfet_01v8     0.42 0.15}
+set dump_p    {pfet_01v8     0.42 0.15}
+set dump_n    {nfet_01v8     0.42 0.15}
+set clamp_p   {pfet_01v8     0.42 0.15}
+set clamp_n   {nfet_01v8     0.42 0.15}
+set first_p   {pfet_01v8_lvt 0.84 0.35}
+set first_n   {nfet_01v8_lvt 0.84 0.15}
+set second_p  {pfet_01v8_lvt 0.42 0.5}
+set second_n  {nfet_01v8     0.42 0.15}
+set node_cap  2.5
+set bias_cap  15.8
+
+# ---------------------------------------------------------------- columns
+# Each column is a pfet over an nfet: name, size, left and right pad nets,
+# gate net; "-" leaves a slot empty. @i is the stage and @p the stage before.
+set bias_columns {
+    {-        -        -        -        -        MD[0]    source_n vss      iring    iring}
+    {-        -        -        -        -        MD[1]    source_n iring    vss      iring}
+    {MP       source_p vreg     vbp      vbp      MB       source_n vss      vbp      iring}
+}
+set stage_columns {
+    {MDP[@i]  dump_p   vreg     ndump@i  buf@p    MDN[@i]  dump_n   vss      pdump@i  buf@p}
+    {MRP[@i]  switch_p pdump@i  pdrain@i vss      MRN[@i]  switch_n ndrain@i ndump@i  vreg}
+    {MCP[@i]  source_p pdrain@i vreg     vbp      MCN[@i]  source_n ndrain@i vss      iring}
+    {MSP[@i]  switch_p pdrain@i node@i   buf@p    MSN[@i]  switch_n ndrain@i node@i   buf@p}
+    {MKP[@i]  clamp_p  node@i   clamp_p@i mid@i   MKN[@i]  clamp_n  node@i   clamp_n@i mid@i}
+    {MLP[@i]  clamp_p  clamp_p@i vreg   buf@p    MLN[@i]  clamp_n  clamp_n@i vss     buf@p}
+    {MIP[@i]  first_p  vreg     mid@i    node@i   MIN[@i]  first_n  vss      mid@i    node@i}
+    {MBP[@i]  second_p vreg     buf@i    mid@i    MBN[@i]  second_n vss      buf@i    mid@i}
+    {MTP[@i]  second_p vreg     tap@i    buf@i    MTN[@i]  second_n vss      tap@i    buf@i}
+}
+set stages 5
+
+# Node capacitors sit in a band under the nfet row, each beside the pad
+# whose metal3 takes its top plate (column and side within the stage). The
+# bias capacitors stand in a column at the left end, bottom plate on its
+# rail, top plate led on metal4 to its net's track.
+set node_caps {C[@i] node_cap 3 right}
+set bias_caps {
+    {CBP bias_cap vbp   vreg}
+    {CBN bias_cap iring vss}
+}
+
+# ---------------------------------------------------------------- floorplan
+set rail_h   1.0
+set pad_gap  0.9
+set track_pitch 0.8
+set band_gap 1.3
+# Tracks between the rows, from the nfets up. A pfet's gate or pad always
+# lands on a track above that of the nfet beside it, and nets of one track
+# never overlap along the row. node and mid are kept a track apart, because
+# mid swings against node and their coupling counts twice.
+set tracks {iring vreg ndrain {pdump node} ndump {pdrain mid} buf buf_last vss vbp}
+
+proc track_of {net} {
+    regexp {^([a-z_]+?)([0-9]*)$} $net - base index
+    if {$base eq "buf" && $index eq [expr {$::stages - 1}]} {
+        set base buf_last
+    }
+    set i 0
+    foreach group $::tracks {
+        if {$base in $group} {
+            return $i
+        }
+        incr i
+    }
+    return -1
+}
+
+# ---------------------------------------------------------------- drawing helpers
+proc rect {layer x0 y0 x1 y1} {
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc mcon {x y} {
+    square locali $x $y 0.17
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    square mcon $x $y 0.17
+}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.38
+    square metal2 $x $y 0.38
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.44
+    square metal3 $x $y 0.44
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.5
+    square metal4 $x $y 0.5
+    square via3 $x $y 0.32
+}
+
+proc wire {layer x0 y0 x1 y1 {half 0.16}} {
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+proc device {name model x y args} {
+    box position 0um 0um
+    set params [sky130::${model}_defaults]
+    foreach {key value} $args {
+        dict set params $key $value
+    }
+    magic::gencell sky130::$model $name {*}$params
+    select cell $name
+    lassign [select bbox] x0 y0 x1 y1
+    set w [expr {($x1 - $x0) * 0.005}]
+    set h [expr {($y1 - $y0) * 0.005}]
+    move to [format %.3fum [expr {$x - $w / 2.0}]] [format %.3fum [expr {$y - $h / 2.0}]]
+    select clear
+}
+
+proc port_label {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    label $name c $layer
+    port make
+}
+
+proc ring_half {l} {
+    return [expr {($l + 0.29) / 2.0 + 0.655}]
+}
+
+proc is_supply {net} {
+    return [expr {$net in {vreg vss}}]
+}
+
+load ts_ring -force
+box 0 0 0 0
+
+# ---------------------------------------------------------------- column list and heights
+set columns {}
+foreach column $bias_columns {
+    lappend columns [list bias $column]
+}
+for {set i 0} {$i < $stages} {incr i} {
+    set map [list @i $i @p [expr {($i + $stages - 1) % $stages}]]
+    foreach column $stage_columns {
+        lappend columns [list $i [string map $map $column]]
+    }
+}
+
+set pw_max 0
+set nw_max 0
+foreach entry $columns {
+    lassign [lindex $entry 1] pname psize - - - nname nsize
+    if {$pname ne "-"} { set pw_max [expr {max($pw_max, [lindex [set $psize] 1])}] }
+    set nw_max [expr {max($nw_max, [lindex [set $nsize] 1])}]
+}
+set band [expr {$node_cap + 0.4 + $band_gap}]
+set bias_w [expr {$bias_cap + 1.86}]
+set cap_column [expr {[llength $bias_caps] * ($bias_w + 3.8)}]
+set vss_y  [expr {$band + 0.3}]
+set yn     [expr {$vss_y + $rail_h + $nw_max / 2.0 + 0.87 + 0.9}]
+set track0 [expr {$yn + $nw_max / 2.0 + 0.87 + 0.6}]
+set yp     [expr {$track0 + ([llength $tracks] - 1) * $track_pitch + 0.6 + $pw_max / 2.0 + 0.915}]
+set top_y  [expr {$yp + $pw_max / 2.0 + 0.915 + 1.0}]
+
+proc track_y {net} {
+    return [expr {$::track0 + [track_of $net] * $::track_pitch}]
+}
+
+# ---------------------------------------------------------------- column positions
+set column_stage {}
+foreach entry $columns {
+    lappend column_stage [lindex $entry 0]
+}
+lassign [lindex $columns 0 1] pname psize - - - nname nsize
+set x [expr {$cap_column + max([ring_half [lindex [set $nsize] 2]], $pname eq "-" ? 0 : [ring_half [lindex [set $psize] 2]]) + 2.8}]
+set previous 0
+set centres {}
+set offsets {}
+foreach entry $columns {
+    lassign [lindex $entry 1] pname psize - - - nname nsize
+    set lp [expr {$pname eq "-" ? 0.15 : [lindex [set $psize] 2]}]
+    set offset [expr {max([ring_half $lp], [ring_half [lindex [set $nsize] 2]]) + 0.4}]
+    if {$previous > 0} {
+        set x [expr {$x + $previous + $offset + $pad_gap}]
+    }
+    lappend centres $x
+    lappend offsets $offset
+    set previous $offset
+}
+set right_edge [expr {$x + $offset + 1.2}]
+
+# ---------------------------------------------------------------- rails and well
+rect metal1 0 $vss_y $right_edge [expr {$vss_y + $rail_h}]
+rect metal2 0 $vss_y $right_edge [expr {$vss_y + $rail_h}]
+rect metal1 0 $top_y $right_edge [expr {$top_y + $rail_h}]
+rect metal2 0 $top_y $right_edge [expr {$top_y + $rail_h}]
+for {set x 0.5} {$x < $right_edge - 0.3} {set x [expr {$x + 1.5}]} {
+    via1 $x [expr {$vss_y + $rail_h / 2.0}]
+    via1 $x [expr {$top_y + $rail_h / 2.0}]
+}
+set rail_y(vss)  [expr {$vss_y + $rail_h / 2.0}]
+set rail_y(vreg) [expr {$top_y + $rail_h / 2.0}]
+rect nwell [expr {[lindex $centres 0] - [lindex $offsets 0] + 0.2}] [expr {$yp - $pw_max / 2.0 - 1.1}] \
+    [expr {[lindex $centres end] + [lindex $offsets end] - 0.2}] [expr {$yp + $pw_max / 2.0 + 1.1}]
+
+# ---------------------------------------------------------------- devices, pads and gates
+foreach entry $columns x $centres offset $offsets {
+    lassign [lindex $entry 1] pname psize pleft pright pgate nname nsize nleft nright ngate
+    set slots [list n $nname $nsize $nleft $nright $ngate $yn]
+    if {$pname ne "-"} {
+        lappend slots p $pname $psize $pleft $pright $pgate $yp
+    }
+    foreach {row name size left right gate y} $slots {
+        lassign [set $size] model w l
+        device $name sky130_fd_pr__$model $x $y w $w l $l
+        foreach {net side} [list $left -1 $right 1] {
+            set stripe [expr {$x + $side * ($l + 0.29) / 2.0}]
+            set pad [expr {$x + $side * $offset}]
+            rect metal1 [expr {min($stripe, $pad)}] [expr {$y - 0.115}] [expr {max($stripe, $pad)}] [expr {$y + 0.115}]
+            via1 $pad $y
+            lappend pads($net) [list $row $pad $y]
+        }
+
+        # body tie to the rail beyond the device, and the unused gate pad grown
+        # to the metal1 minimum area
+        set pad_half [expr {max($l / 2.0 - 0.02, 0.145)}]
+        if {$row eq "n"} {
+            set ring [expr {$y - $w / 2.0 - 0.87 + 0.085}]
+            mcon $x $ring
+            rect metal1 [expr {$x - 0.145}] $rail_y(vss) [expr {$x + 0.145}] [expr {$ring + 0.115}]
+            rect metal1 [expr {$x - $pad_half}] [expr {$y - $w / 2.0 - 0.51}] [expr {$x + $pad_half}] [expr {$y - $w / 2.0 - 0.16}]
+            set gate_pad [expr {$y + $w / 2.0 + 0.16}]
+        } else {
+            set ring [expr {$y + $w / 2.0 + 0.915 - 0.085}]
+            mcon $x $ring
+            rect metal1 [expr {$x - 0.145}] [expr {$ring - 0.115}] [expr {$x + 0.145}] $rail_y(vreg)
+            rect metal1 [expr {$x - $pad_half}] [expr {$y + $w / 2.0 + 0.205}] [expr {$x + $pad_half}] [expr {$y + $w / 2.0 + 0.555}]
+            set gate_pad [expr {$y - $w / 2.0 - 0.205}]
+        }
+        set gate_at($row) $gate_pad
+    }
+
+    # gates: one line where the column shares its gate, else each to its track
+    if {$pname ne "-" && $pgate eq $ngate} {
+        rect metal1 [expr {$x - 0.19}] $gate_at(n) [expr {$x + 0.19}] $gate_at(p)
+    } else {
+        rect metal1 [expr {$x - 0.19}] $gate_at(n) [expr {$x + 0.19}] [expr {[track_y $ngate] + 0.19}]
+        if {$pname ne "-"} {
+            rect metal1 [expr {$x - 0.19}] [expr {[track_y $pgate] - 0.19}] [expr {$x + 0.19}] $gate_at(p)
+            via1 $x [track_y $pgate]
+            lappend taps($pgate) $x
+        }
+    }
+    via1 $x [track_y $ngate]
+    lappend taps($ngate) $x
+}
+
+# ---------------------------------------------------------------- pads to rails and tracks
+# Supply pads drop to their own rail on metal2. Signal pads climb on metal3
+# to their net's track; a pfet and nfet pad of one net in a column are joined.
+foreach net [array names pads] {
+    foreach a $pads($net) {
+        foreach b $pads($net) {
+            lassign $a row_a x_a y_a
+            lassign $b row_b x_b y_b
+            if {$row_a eq $row_b && $x_b > $x_a && $x_b - $x_a < $pad_gap + 0.01} {
+                wire metal2 $x_a $y_a $x_b $y_b
+            }
+        }
+    }
+    set groups {}
+    foreach pad $pads($net) {
+        lassign $pad row x y
+        dict lappend groups [format %.3f $x] $pad
+    }
+    dict for {key list} $groups {
+        set x $key
+        set rows {}
+        foreach pad $list {
+            lassign $pad row - y
+            dict set rows $row $y
+        }
+        if {[is_supply $net] && ($net eq "vss") == [dict exists $rows n] && [dict size $rows] == 1} {
+            wire metal2 $x [lindex $list 0 2] $x $rail_y($net)
+            continue
+        }
+        # a pad alone with no track is joined in its row only
+        if {[dict size $rows] == 1 && [track_of $net] < 0} {
+            continue
+        }
+        set ends {}
+        foreach {row y} $rows {
+            set step [expr {$row eq "n" ? 0.45 : -0.45}]
+            via2 $x [expr {$y + $step}]
+            wire metal2 $x $y $x [expr {$y + $step}] 0.22
+            lappend ends [expr {$y + $step}]
+        }
+        if {[track_of $net] >= 0} {
+            via2 $x [track_y $net]
+            lappend ends [track_y $net]
+            lappend taps($net) $x
+        }
+        wire metal3 $x [tcl::mathfunc::min {*}$ends] $x [tcl::mathfunc::max {*}$ends] 0.22
+    }
+}
+
+# ---------------------------------------------------------------- tracks
+# Stage nets share a track, each spanning only its own stage and the next.
+foreach net [array names taps] {
+    set xs [lsort -real $taps($net)]
+    if {$net eq "iring"} {
+        set xs [linsert $xs 0 0]
+    }
+    wire metal2 [lindex $xs 0] [track_y $net] [lindex $xs end] [track_y $net]
+}
+
+# Supply tracks reach their rails at the left edge
+foreach {net x} [list vreg [expr {$cap_column + 0.7}] vss [expr {$cap_column + 1.5}]] {
+    via2 $x [track_y $net]
+    wire metal2 $x [track_y $net] [lindex [lsort -real $taps($net)] 0] [track_y $net]
+    wire metal3 $x [track_y $net] $x $rail_y($net) 0.22
+    via2 $x $rail_y($net)
+}
+
+# ---------------------------------------------------------------- node capacitors
+# Each plate is drawn out onto the vss rail just above it, and the top plate
+# climbs on metal4 to the node's metal3.
+lassign $node_caps name side index end
+set side [set $side]
+set half_w [expr {$side / 2.0 + 0.93}]
+set half_h [expr {$side / 2.0 + 0.2}]
+for {set i 0} {$i < $stages} {incr i} {
+    set column [lindex [lsearch -exact -all $column_stage $i] $index]
+    set x [expr {[lindex $centres $column] + ($end eq "right" ? 1 : -1) * [lindex $offsets $column]}]
+    set cx [expr {$x - 0.6}]
+    set cy [expr {$vss_y - 0.5 - $half_h}]
+    device [string map [list @i $i] $name] sky130_fd_pr__cap_mim_m3_1 $cx $cy w $side l $side bconnect 0
+    rect metal3 [expr {$cx - $half_w}] [expr {$cy + $side / 2.0}] [expr {$cx + $half_w}] [expr {$vss_y + $rail_h}]
+    for {set v [expr {$cx - $half_w + 0.4}]} {$v < $cx + $half_w - 0.3} {set v [expr {$v + 0.7}]} {
+        via2 $v $rail_y(vss)
+    }
+    set plate_x [expr {$cx - 0.73}]
+    set land [expr {$yn + 1.2}]
+    wire metal4 $plate_x $cy $plate_x $land 0.3
+    wire metal4 $plate_x $land $x $land 0.3
+    via3 $x $land
+}
+
+# ---------------------------------------------------------------- bias capacitors
+# The generator keeps a bottom-plate strip on metal4 at the right edge even
+# unconnected, so the top plate's lead leaves away from the rail, turns
+# right 1.9 um past the plate, clear of the MIM's spacing to other metal3,
+# and drops there onto its track.
+set x 0.3
+foreach cap $bias_caps {
+    lassign $cap name side top bottom
+    set side [set $side]
+    set half_h [expr {$side / 2.0 + 0.2}]
+    set cx [expr {$x + $bias_w / 2.0}]
+    if {$bottom eq "vss"} {
+        set cy [expr {$vss_y + $rail_h + 0.5 + $half_h}]
+        rect metal3 $x $vss_y [expr {$x + $bias_w}] [expr {$cy - $side / 2.0}]
+    } else {
+        set cy [expr {$top_y - 0.5 - $half_h}]
+        rect metal3 $x [expr {$cy + $side / 2.0}] [expr {$x + $bias_w}] [expr {$top_y + $rail_h}]
+    }
+    device $name sky130_fd_pr__cap_mim_m3_1 $cx $cy w $side l $side bconnect 0
+    for {set v [expr {$x + 0.4}]} {$v < $x + $bias_w - 0.3} {set v [expr {$v + 0.7}]} {
+        via2 $v $rail_y($bottom)
+    }
+    set drop [expr {$x + $bias_w + 1.9}]
+    set y [track_y $top]
+    set turn [expr {$bottom eq "vss" ? $cy + $half_h + 0.6 : $cy - $half_h - 0.6}]
+    wire metal4 [expr {$cx - 0.73}] $cy [expr {$cx - 0.73}] $turn 0.3
+    wire metal4 [expr {$cx - 0.73}] $turn $drop $turn 0.3
+    wire metal4 $drop $turn $drop $y 0.3
+    via3 $drop [expr {$y + ($bottom eq "vss" ? 0.5 : -0.5)}]
+    wire metal3 $drop $y $drop [expr {$y + ($bottom eq "vss" ? 0.5 : -0.5)}] 0.25
+    via2 $drop $y
+    wire metal2 $drop $y [lindex [lsort -real $taps($top)] 0] $y
+    set x [expr {$x + $bias_w + 3.8}]
+}
+
+# ---------------------------------------------------------------- ports
+set ring_x [lindex [lindex $pads(tap[expr {$stages - 1}]) 0] 1]
+set ring_y [expr {$track0 + [llength $tracks] * $track_pitch}]
+via2 $ring_x $ring_y
+wire metal2 $ring_x $ring_y $right_edge $ring_y
+port_label vreg  metal2 0 $top_y 0.5 [expr {$top_y + $rail_h}]
+port_label vss   metal2 0 $vss_y 0.5 [expr {$vss_y + $rail_h}]
+port_label iring metal2 0 [expr {[track_y iring] - 0.16}] 0.5 [expr {[track_y iring] + 0.16}]
+port_label ring  metal2 [expr {$right_edge - 0.5}] [expr {$ring_y - 0.16}] $right_edge [expr {$ring_y + 0.16}]
+
+select top cell
+gds write ts_ring
+quit -noprompt
