@@ -12,54 +12,60 @@ set dump_p    {pfet_01v8     0.42 0.15}
 set dump_n    {nfet_01v8     0.42 0.15}
 set clamp_p   {pfet_01v8     0.42 0.15}
 set clamp_n   {nfet_01v8     0.42 0.15}
-set first_p   {pfet_01v8_lvt 0.84 0.35}
-set first_n   {nfet_01v8_lvt 0.84 0.15}
-set second_p  {pfet_01v8_lvt 0.42 0.5}
-set second_n  {nfet_01v8     0.42 0.15}
-set node_cap  2.5
+set first_p   {pfet_01v8_lvt 1.68 0.35}
+set first_n   {nfet_01v8_lvt 1.68 0.15}
+set second_p  {pfet_01v8_lvt 0.42 0.35}
+set second_n  {nfet_01v8_lvt 0.42 0.15}
+set tap_p     {pfet_01v8     0.84 0.15}
+set tap_n     {nfet_01v8     0.42 0.15}
+set node_cap  1.5
 set bias_cap  15.8
 
 # ---------------------------------------------------------------- columns
 # Each column is a pfet over an nfet: name, size, left and right pad nets,
 # gate net; "-" leaves a slot empty. @i is the stage and @p the stage before.
 set bias_columns {
-    {-        -        -        -        -        MD[0]    source_n vss      iring    iring}
-    {-        -        -        -        -        MD[1]    source_n iring    vss      iring}
-    {MP       source_p vreg     vbp      vbp      MB       source_n vss      vbp      iring}
+    {-        -        -         -         -       MD[0]    source_n vss       iring     iring}
+    {-        -        -         -         -       MD[1]    source_n iring     vss       iring}
+    {MP       source_p vreg      vbp       vbp     MB       source_n vss       vbp       iring}
 }
 set stage_columns {
-    {MDP[@i]  dump_p   vreg     ndump@i  buf@p    MDN[@i]  dump_n   vss      pdump@i  buf@p}
-    {MRP[@i]  switch_p pdump@i  pdrain@i vss      MRN[@i]  switch_n ndrain@i ndump@i  vreg}
-    {MCP[@i]  source_p pdrain@i vreg     vbp      MCN[@i]  source_n ndrain@i vss      iring}
-    {MSP[@i]  switch_p pdrain@i node@i   buf@p    MSN[@i]  switch_n ndrain@i node@i   buf@p}
-    {MKP[@i]  clamp_p  node@i   clamp_p@i mid@i   MKN[@i]  clamp_n  node@i   clamp_n@i mid@i}
-    {MLP[@i]  clamp_p  clamp_p@i vreg   buf@p    MLN[@i]  clamp_n  clamp_n@i vss     buf@p}
-    {MIP[@i]  first_p  vreg     mid@i    node@i   MIN[@i]  first_n  vss      mid@i    node@i}
-    {MBP[@i]  second_p vreg     buf@i    mid@i    MBN[@i]  second_n vss      buf@i    mid@i}
-    {MTP[@i]  second_p vreg     tap@i    buf@i    MTN[@i]  second_n vss      tap@i    buf@i}
+    {MCP[@i]  source_p vreg      pdrain@i  vbp     MCN[@i]  source_n vss       ndrain@i  iring}
+    {MRP[@i]  switch_p pdrain@i  pdump@i   vss     MRN[@i]  switch_n ndrain@i  ndump@i   vreg}
+    {MDP[@i]  dump_p   vreg      ndump@i   buf@p   MDN[@i]  dump_n   pdump@i   vss       buf@p}
+    {MSP[@i]  switch_p pdrain@i  node@i    buf@p   MSN[@i]  switch_n ndrain@i  node@i    buf@p}
+    {MKP[@i]  clamp_p  node@i    clamp_p@i mid@i   MKN[@i]  clamp_n  node@i    clamp_n@i mid@i}
+    {MLP[@i]  clamp_p  clamp_p@i vreg      buf@p   MLN[@i]  clamp_n  clamp_n@i vss       buf@p}
+    {MIP[@i]  first_p  vreg      mid@i     node@i  MIN[@i]  first_n  vss       mid@i     node@i}
+    {MBP[@i]  second_p vreg      buf@i     mid@i   MBN[@i]  second_n vss       buf@i     mid@i}
+    {MTP[@i]  tap_p    vreg      tap@i     buf@i   MTN[@i]  tap_n    vss       tap@i     buf@i}
 }
 set stages 5
 
-# Node capacitors sit in a band under the nfet row, each beside the pad
-# whose metal3 takes its top plate (column and side within the stage). The
-# bias capacitors stand in a column at the left end, bottom plate on its
-# rail, top plate led on metal4 to its net's track.
+# Node capacitor: name, side, stage column and pad side whose metal3 takes
+# the top plate. Bias capacitors: name, side, top and bottom plate nets,
+# bias column whose right pad takes the top plate.
 set node_caps {C[@i] node_cap 3 right}
 set bias_caps {
-    {CBP bias_cap vbp   vreg}
-    {CBN bias_cap iring vss}
+    {CBP bias_cap vbp   vreg 2}
+    {CBN bias_cap iring vss  0}
 }
 
 # ---------------------------------------------------------------- floorplan
-set rail_h   1.0
-set pad_gap  0.9
+set rail_h      1.0
+set pad_gap     0.9
 set track_pitch 0.8
-set band_gap 1.3
-# Tracks between the rows, from the nfets up. A pfet's gate or pad always
-# lands on a track above that of the nfet beside it, and nets of one track
-# never overlap along the row. node and mid are kept a track apart, because
-# mid swings against node and their coupling counts twice.
-set tracks {iring vreg ndrain {pdump node} ndump {pdrain mid} buf buf_last vss vbp}
+set band_gap    1.3
+# Tracks between the rows, on metal2 from the nfets up. A pfet's pad always
+# lands on a track above that of the nfet pad beside it, and nets of one
+# track never overlap along the row. node and mid keep an empty track
+# beside them, because mid swings against node.
+set tracks {{ndrain node} ndump {pdump mid} pdrain buf buf_last}
+# Nets that only the sources and the held-on devices take stay off the
+# channel, on metal3 below the nfets and above the pfets, reached through
+# the gate pads on the rail side.
+set lower {vreg iring}
+set upper {vbp vss}
 
 proc track_of {net} {
     regexp {^([a-z_]+?)([0-9]*)$} $net - base index
@@ -74,6 +80,10 @@ proc track_of {net} {
         incr i
     }
     return -1
+}
+
+proc outer {net} {
+    return [expr {$net in $::lower || $net in $::upper}]
 }
 
 # ---------------------------------------------------------------- drawing helpers
@@ -168,35 +178,49 @@ foreach entry $columns {
     if {$pname ne "-"} { set pw_max [expr {max($pw_max, [lindex [set $psize] 1])}] }
     set nw_max [expr {max($nw_max, [lindex [set $nsize] 1])}]
 }
-set band [expr {$node_cap + 0.4 + $band_gap}]
-set bias_w [expr {$bias_cap + 1.86}]
-set cap_column [expr {[llength $bias_caps] * ($bias_w + 3.8)}]
-set vss_y  [expr {$band + 0.3}]
-set yn     [expr {$vss_y + $rail_h + $nw_max / 2.0 + 0.87 + 0.9}]
+
+# The node capacitors hang under the vss rail, and the lower tracks keep
+# 1.2 um from their bottom plates.
+set vss_y  [expr {$node_cap + 0.4 + $band_gap + 0.3}]
+set rail_y(vss) [expr {$vss_y + $rail_h / 2.0}]
+set low_y  [expr {$rail_y(vss) + 1.72}]
+set yn     [expr {$low_y + ([llength $lower] - 1) * $track_pitch + 0.8 + $nw_max / 2.0 + 0.87}]
 set track0 [expr {$yn + $nw_max / 2.0 + 0.87 + 0.6}]
 set yp     [expr {$track0 + ([llength $tracks] - 1) * $track_pitch + 0.6 + $pw_max / 2.0 + 0.915}]
-set top_y  [expr {$yp + $pw_max / 2.0 + 0.915 + 1.0}]
+set high_y [expr {$yp + $pw_max / 2.0 + 0.915 + 0.8}]
+set top_y  [expr {$high_y + ([llength $upper] - 1) * $track_pitch + 0.8}]
+set rail_y(vreg) [expr {$top_y + $rail_h / 2.0}]
 
 proc track_y {net} {
+    if {$net in $::lower} {
+        return [expr {$::low_y + [lsearch $::lower $net] * $::track_pitch}]
+    }
+    if {$net in $::upper} {
+        return [expr {$::high_y + [lsearch $::upper $net] * $::track_pitch}]
+    }
     return [expr {$::track0 + [track_of $net] * $::track_pitch}]
 }
 
-# ---------------------------------------------------------------- column positions
-set column_stage {}
-foreach entry $columns {
-    lappend column_stage [lindex $entry 0]
+proc track_layer {net} {
+    return [expr {[outer $net] ? "metal3" : "metal2"}]
 }
-lassign [lindex $columns 0 1] pname psize - - - nname nsize
-set x [expr {$cap_column + max([ring_half [lindex [set $nsize] 2]], $pname eq "-" ? 0 : [ring_half [lindex [set $psize] 2]]) + 2.8}]
-set previous 0
+
+# ---------------------------------------------------------------- column positions
+set bias_w [expr {$bias_cap + 1.86}]
+set cap_column [expr {[llength $bias_caps] * ($bias_w + 3.8)}]
+set column_stage {}
 set centres {}
 set offsets {}
+set previous 0
 foreach entry $columns {
+    lappend column_stage [lindex $entry 0]
     lassign [lindex $entry 1] pname psize - - - nname nsize
     set lp [expr {$pname eq "-" ? 0.15 : [lindex [set $psize] 2]}]
     set offset [expr {max([ring_half $lp], [ring_half [lindex [set $nsize] 2]]) + 0.4}]
     if {$previous > 0} {
         set x [expr {$x + $previous + $offset + $pad_gap}]
+    } else {
+        set x [expr {$cap_column + $offset + 3.6}]
     }
     lappend centres $x
     lappend offsets $offset
@@ -210,15 +234,16 @@ rect metal2 0 $vss_y $right_edge [expr {$vss_y + $rail_h}]
 rect metal1 0 $top_y $right_edge [expr {$top_y + $rail_h}]
 rect metal2 0 $top_y $right_edge [expr {$top_y + $rail_h}]
 for {set x 0.5} {$x < $right_edge - 0.3} {set x [expr {$x + 1.5}]} {
-    via1 $x [expr {$vss_y + $rail_h / 2.0}]
-    via1 $x [expr {$top_y + $rail_h / 2.0}]
+    via1 $x $rail_y(vss)
+    via1 $x $rail_y(vreg)
 }
-set rail_y(vss)  [expr {$vss_y + $rail_h / 2.0}]
-set rail_y(vreg) [expr {$top_y + $rail_h / 2.0}]
 rect nwell [expr {[lindex $centres 0] - [lindex $offsets 0] + 0.2}] [expr {$yp - $pw_max / 2.0 - 1.1}] \
     [expr {[lindex $centres end] + [lindex $offsets end] - 0.2}] [expr {$yp + $pw_max / 2.0 + 1.1}]
 
 # ---------------------------------------------------------------- devices, pads and gates
+# Each source and drain leaves its device sideways on metal1 to a via pad
+# outside the guard ring. The body tie sits at the ring's corner, clear of a
+# gate that leaves on the rail side.
 foreach entry $columns x $centres offset $offsets {
     lassign [lindex $entry 1] pname psize pleft pright pgate nname nsize nleft nright ngate
     set slots [list n $nname $nsize $nleft $nright $ngate $yn]
@@ -236,43 +261,60 @@ foreach entry $columns x $centres offset $offsets {
             lappend pads($net) [list $row $pad $y]
         }
 
-        # body tie to the rail beyond the device, and the unused gate pad grown
-        # to the metal1 minimum area
+        # sign: +1 from the nfet row towards the channel, -1 from the pfet row
+        set sign [expr {$row eq "n" ? 1 : -1}]
+        set tie_x [expr {$x - [ring_half $l] + 0.35}]
+        set ring [expr {$y - $sign * ($w / 2.0 + ($row eq "n" ? 0.87 : 0.915) - 0.085)}]
+        mcon $tie_x $ring
+        wire metal1 $tie_x $ring $tie_x $rail_y([expr {$row eq "n" ? "vss" : "vreg"}]) 0.145
+        set pad_in  [expr {$y + $sign * ($w / 2.0 + ($row eq "n" ? 0.16 : 0.205))}]
+        set pad_out [expr {$y - $sign * ($w / 2.0 + ($row eq "n" ? 0.16 : 0.205))}]
+
+        # the gate pad left unused is grown to the metal1 minimum area
         set pad_half [expr {max($l / 2.0 - 0.02, 0.145)}]
-        if {$row eq "n"} {
-            set ring [expr {$y - $w / 2.0 - 0.87 + 0.085}]
-            mcon $x $ring
-            rect metal1 [expr {$x - 0.145}] $rail_y(vss) [expr {$x + 0.145}] [expr {$ring + 0.115}]
-            rect metal1 [expr {$x - $pad_half}] [expr {$y - $w / 2.0 - 0.51}] [expr {$x + $pad_half}] [expr {$y - $w / 2.0 - 0.16}]
-            set gate_pad [expr {$y + $w / 2.0 + 0.16}]
-        } else {
-            set ring [expr {$y + $w / 2.0 + 0.915 - 0.085}]
-            mcon $x $ring
-            rect metal1 [expr {$x - 0.145}] [expr {$ring - 0.115}] [expr {$x + 0.145}] $rail_y(vreg)
-            rect metal1 [expr {$x - $pad_half}] [expr {$y + $w / 2.0 + 0.205}] [expr {$x + $pad_half}] [expr {$y + $w / 2.0 + 0.555}]
-            set gate_pad [expr {$y - $w / 2.0 - 0.205}]
+        set used [expr {[outer $gate] ? $pad_out : $pad_in}]
+        set spare [expr {[outer $gate] ? $pad_in : $pad_out}]
+        set grow [expr {$spare == $pad_in ? $sign : -$sign}]
+        rect metal1 [expr {$x - $pad_half}] [expr {min($spare, $spare + $grow * 0.35)}] \
+            [expr {$x + $pad_half}] [expr {max($spare, $spare + $grow * 0.35)}]
+        set gate_at($row) $used
+
+        # a gate on an outer track leaves through the rail-side pad
+        if {[outer $gate]} {
+            set t [track_y $gate]
+            set step [expr {$t < $y ? 0.45 : -0.45}]
+            rect metal1 [expr {$x - 0.19}] [expr {min($used, $t + $step)}] [expr {$x + 0.19}] [expr {max($used, $t + $step)}]
+            via1 $x [expr {$t + $step}]
+            wire metal2 $x [expr {$t + $step}] $x $t 0.22
+            via2 $x $t
+            lappend taps($gate) $x
         }
-        set gate_at($row) $gate_pad
     }
 
-    # gates: one line where the column shares its gate, else each to its track
-    if {$pname ne "-" && $pgate eq $ngate} {
+    # channel gates: one line where the column shares its gate, else each
+    # to its own track
+    if {$pname ne "-" && $pgate eq $ngate && ![outer $ngate]} {
         rect metal1 [expr {$x - 0.19}] $gate_at(n) [expr {$x + 0.19}] $gate_at(p)
+        via1 $x [track_y $ngate]
+        lappend taps($ngate) $x
     } else {
-        rect metal1 [expr {$x - 0.19}] $gate_at(n) [expr {$x + 0.19}] [expr {[track_y $ngate] + 0.19}]
-        if {$pname ne "-"} {
-            rect metal1 [expr {$x - 0.19}] [expr {[track_y $pgate] - 0.19}] [expr {$x + 0.19}] $gate_at(p)
-            via1 $x [track_y $pgate]
-            lappend taps($pgate) $x
+        foreach {row gate} [list n $ngate p $pgate] {
+            if {$gate eq "-" || ($row eq "p" && $pname eq "-") || [outer $gate]} {
+                continue
+            }
+            set t [track_y $gate]
+            set end [expr {$row eq "n" ? $t + 0.19 : $t - 0.19}]
+            rect metal1 [expr {$x - 0.19}] [expr {min($gate_at($row), $end)}] [expr {$x + 0.19}] [expr {max($gate_at($row), $end)}]
+            via1 $x [track_y $gate]
+            lappend taps($gate) $x
         }
     }
-    via1 $x [track_y $ngate]
-    lappend taps($ngate) $x
 }
 
 # ---------------------------------------------------------------- pads to rails and tracks
-# Supply pads drop to their own rail on metal2. Signal pads climb on metal3
-# to their net's track; a pfet and nfet pad of one net in a column are joined.
+# Supply pads drop to their own rail on metal2, and facing pads of one net
+# are joined in their row. Other pads climb on metal3 to their net's track;
+# a pfet and an nfet pad of one net in a column share that metal3.
 foreach net [array names pads] {
     foreach a $pads($net) {
         foreach b $pads($net) {
@@ -295,12 +337,12 @@ foreach net [array names pads] {
             lassign $pad row - y
             dict set rows $row $y
         }
-        if {[is_supply $net] && ($net eq "vss") == [dict exists $rows n] && [dict size $rows] == 1} {
+        if {[is_supply $net]} {
             wire metal2 $x [lindex $list 0 2] $x $rail_y($net)
             continue
         }
-        # a pad alone with no track is joined in its row only
-        if {[dict size $rows] == 1 && [track_of $net] < 0} {
+        set tracked [expr {[track_of $net] >= 0 || [outer $net]}]
+        if {[dict size $rows] == 1 && !$tracked} {
             continue
         }
         set ends {}
@@ -310,8 +352,10 @@ foreach net [array names pads] {
             wire metal2 $x $y $x [expr {$y + $step}] 0.22
             lappend ends [expr {$y + $step}]
         }
-        if {[track_of $net] >= 0} {
-            via2 $x [track_y $net]
+        if {$tracked} {
+            if {![outer $net]} {
+                via2 $x [track_y $net]
+            }
             lappend ends [track_y $net]
             lappend taps($net) $x
         }
@@ -319,22 +363,23 @@ foreach net [array names pads] {
     }
 }
 
+# ---------------------------------------------------------------- supplies of the held-on gates and the iring port
+# At the left end, past the bias capacitors, each outer supply track drops
+# on metal2 to its rail, and iring leaves on metal2 to the cell's edge.
+foreach {net x} [list iring [expr {$cap_column + 0.7}] vss [expr {$cap_column + 1.5}] vreg [expr {$cap_column + 2.3}]] {
+    via2 $x [track_y $net]
+    lappend taps($net) $x
+    if {$net ne "iring"} {
+        wire metal2 $x [track_y $net] $x $rail_y($net)
+    }
+}
+wire metal2 0 [track_y iring] [expr {$cap_column + 0.7}] [track_y iring]
+
 # ---------------------------------------------------------------- tracks
-# Stage nets share a track, each spanning only its own stage and the next.
 foreach net [array names taps] {
     set xs [lsort -real $taps($net)]
-    if {$net eq "iring"} {
-        set xs [linsert $xs 0 0]
-    }
-    wire metal2 [lindex $xs 0] [track_y $net] [lindex $xs end] [track_y $net]
-}
-
-# Supply tracks reach their rails at the left edge
-foreach {net x} [list vreg [expr {$cap_column + 0.7}] vss [expr {$cap_column + 1.5}]] {
-    via2 $x [track_y $net]
-    wire metal2 $x [track_y $net] [lindex [lsort -real $taps($net)] 0] [track_y $net]
-    wire metal3 $x [track_y $net] $x $rail_y($net) 0.22
-    via2 $x $rail_y($net)
+    wire [track_layer $net] [lindex $xs 0] [track_y $net] [lindex $xs end] [track_y $net] \
+        [expr {[outer $net] ? 0.22 : 0.16}]
 }
 
 # ---------------------------------------------------------------- node capacitors
@@ -349,8 +394,10 @@ for {set i 0} {$i < $stages} {incr i} {
     set x [expr {[lindex $centres $column] + ($end eq "right" ? 1 : -1) * [lindex $offsets $column]}]
     set cx [expr {$x - 0.6}]
     set cy [expr {$vss_y - 0.5 - $half_h}]
-    device [string map [list @i $i] $name] sky130_fd_pr__cap_mim_m3_1 $cx $cy w $side l $side bconnect 0
-    rect metal3 [expr {$cx - $half_w}] [expr {$cy + $side / 2.0}] [expr {$cx + $half_w}] [expr {$vss_y + $rail_h}]
+    # The generator's own floor is 2 um, above the 1 um of the MIM width rule.
+    device [string map [list @i $i] $name] sky130_fd_pr__cap_mim_m3_1 $cx $cy w $side l $side bconnect 0 \
+        wmin [expr {min(2.0, $side)}] lmin [expr {min(2.0, $side)}]
+    rect metal3 [expr {$cx - $half_w}] [expr {$cy + $side / 2.0}] [expr {$cx + $half_w}] [expr {$rail_y(vss) + 0.22}]
     for {set v [expr {$cx - $half_w + 0.4}]} {$v < $cx + $half_w - 0.3} {set v [expr {$v + 0.7}]} {
         via2 $v $rail_y(vss)
     }
@@ -363,36 +410,35 @@ for {set i 0} {$i < $stages} {incr i} {
 
 # ---------------------------------------------------------------- bias capacitors
 # The generator keeps a bottom-plate strip on metal4 at the right edge even
-# unconnected, so the top plate's lead leaves away from the rail, turns
-# right 1.9 um past the plate, clear of the MIM's spacing to other metal3,
-# and drops there onto its track.
+# unconnected, so the top plate's lead leaves upwards, runs right and comes
+# down onto the metal3 of its bias column's right pad. CBP's lead runs over
+# the vreg rail, above CBN's.
 set x 0.3
 foreach cap $bias_caps {
-    lassign $cap name side top bottom
+    lassign $cap name side top bottom column
     set side [set $side]
     set half_h [expr {$side / 2.0 + 0.2}]
     set cx [expr {$x + $bias_w / 2.0}]
     if {$bottom eq "vss"} {
         set cy [expr {$vss_y + $rail_h + 0.5 + $half_h}]
-        rect metal3 $x $vss_y [expr {$x + $bias_w}] [expr {$cy - $side / 2.0}]
+        rect metal3 $x [expr {$rail_y(vss) - 0.22}] [expr {$x + $bias_w}] [expr {$cy - $side / 2.0}]
+        set turn [expr {$cy + $half_h + 0.6}]
     } else {
         set cy [expr {$top_y - 0.5 - $half_h}]
-        rect metal3 $x [expr {$cy + $side / 2.0}] [expr {$x + $bias_w}] [expr {$top_y + $rail_h}]
+        rect metal3 $x [expr {$cy + $side / 2.0}] [expr {$x + $bias_w}] [expr {$rail_y(vreg) + 0.22}]
+        set turn $rail_y(vreg)
     }
     device $name sky130_fd_pr__cap_mim_m3_1 $cx $cy w $side l $side bconnect 0
     for {set v [expr {$x + 0.4}]} {$v < $x + $bias_w - 0.3} {set v [expr {$v + 0.7}]} {
         via2 $v $rail_y($bottom)
     }
-    set drop [expr {$x + $bias_w + 1.9}]
-    set y [track_y $top]
-    set turn [expr {$bottom eq "vss" ? $cy + $half_h + 0.6 : $cy - $half_h - 0.6}]
+    set anchor [expr {[lindex $centres $column] + [lindex $offsets $column]}]
+    set t [track_y $top]
+    set land [expr {$t < $yn ? $t + 1.0 : $t - 1.0}]
     wire metal4 [expr {$cx - 0.73}] $cy [expr {$cx - 0.73}] $turn 0.3
-    wire metal4 [expr {$cx - 0.73}] $turn $drop $turn 0.3
-    wire metal4 $drop $turn $drop $y 0.3
-    via3 $drop [expr {$y + ($bottom eq "vss" ? 0.5 : -0.5)}]
-    wire metal3 $drop $y $drop [expr {$y + ($bottom eq "vss" ? 0.5 : -0.5)}] 0.25
-    via2 $drop $y
-    wire metal2 $drop $y [lindex [lsort -real $taps($top)] 0] $y
+    wire metal4 [expr {$cx - 0.73}] $turn $anchor $turn 0.3
+    wire metal4 $anchor $turn $anchor $land 0.3
+    via3 $anchor $land
     set x [expr {$x + $bias_w + 3.8}]
 }
 
