@@ -10,11 +10,4 @@ xldo  vdd vss vref vreg vbn vreg                         ts_ldo
 xring vreg vss iring ring                                ts_ring
 xout  vreg vdd vss ring fout                             ts_outbuf
 
-* ---------------------------------------------------------------- estimated wire loads
-* Each is removed once both blocks on its net are drawn.
-cwire_iring iring vss 5f
-cwire_ring  ring  vss 3f
-cwire_vreg  vreg  vss 10f
-cwire_fout  fout  vss 4f
-
 .ends yuctsense

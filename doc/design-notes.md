@@ -14,6 +14,12 @@ Each decision below gives the figure that settled it, with the bench and corner 
 | ts_trim | Mirror offset | iout/Iref sigma 0.42 % with the first reference and 0.57 % with the present one (the same seeds give the mirror other draws), about 0.2 mV referred to a gate, 30 samples | scratch, tt_mm |
 | ts_ldo | Pass device pfet_01v8_lvt W 24 L 1 | pfet_01v8 needs VSG 1.09 V at 5 uA at ss, -40 C, more than 1.62 - 1.2 V; lvt W 16 L 1 leaks 65 nA at ff, 125 C, 1.98 V with VSG = 0, against 1.4 uA for W 40 L 0.5 | scratch, ss and ff |
 | ts_ldo | Cc 1 pF, CL 2 pF | Loop gain 69 dB, unity gain 0.50 to 0.72 MHz, margin 59 deg at a 1.3 uA DC load, ss and ff, -40 and 125 C | scratch |
+| ts_ring | Steered stage: both sources conduct all the time, a switch steers each onto the node or, through a held-on copy, into the far rail, and series clamps hold the node at its rail until the next edge | d 0.036 at tt against 0.139, b 7.4 ns against 28.1 ns, untrimmed frequency sigma 1.72 % against 6.9 % (10 samples), whole-macro trimmed error 1.81 C against 3.19 C at tt | ringchar and trimmed, tt, schematic ring; mismatch, tt |
+| ts_ring | Stage current iring/2 from repeated units, nfet_01v8_lvt W 4 L 16 and pfet_01v8_lvt W 5 L 10 | Idle current 10.29 uA at tt; input diode 0.648 V and nfet sink 0.149 V above its saturation voltage at code 31, -40 C, ss_cold | current, tt; ringchar, ss_cold |
+| ts_ring | 0.5 pF MIM on the iring and vbp bias nodes | Design failure 2.24 | scratch, tt |
+| ts_ring | Node MIM 1.8 x 1.8 um, first inverter W 1.26 | A 1.5 um MIM with a W 1.68 inverter cut the worst trimmed error to 10.27 C but broke ring_drift (0.039 %/C at tt) | trimmed and ringdrift, three corners |
+| Benches | Ring reads at trtol 1 | Design failure 2.28 | scratch, tt |
+| regloop | Eight alternating 40 mV vref steps averaged in phase, ring on a bench bias at the code-0 current | Step margin 61.8 deg at tt, 67.5 deg bound at ff_hot, AC margin 80.8 deg at tt | regloop, tt and ff_hot |
 
 ## 2. Design failures
 
@@ -118,19 +124,59 @@ The metal1 straps of the unit rings ended 0.05 um apart at each boundary between
 ### 2.33 Trim ratio bench bias
 The first trim-ratio deck fed 1 uA into one unit diode, so each trim unit ran 28 times its design current. The bench diode is 28 units, giving 36 nA a unit, and vbc comes from a long pfet diode on 72 nA, as M5 of ts_ref.
 
+### 2.34 Trim mirror inside the ring's transients
+With ts_ref and ts_trim in the ring bench, each ring transient ran five times slower (61 s against 12 s for one 4 us run). The code-10 current now comes from an operating-point deck of its own at four temperatures, and the ring is fed with a straight line through it.
+
+### 2.35 Leakage read as crowbar
+An operating point with no ring current left the nodes at mid-rail, so 781 nA of buffer crowbar read as leakage. The stopped ring's nodes start at alternate rails and its current is averaged over 100 to 200 ns.
+
+### 2.36 Mirrors of unequal width
+MD at W 8 against stage sources at W 4 gave 434 to 443 nA instead of 500 nA, bowed by 2 % over temperature, because the kit's threshold depends on width. Every mirror device is a repeated unit of one width.
+
+### 2.37 Node creeping to the rail
+Without clamps a steered node followed its source's triode tail, still 45 mV from vss 120 ns after its edge at 125 C, so the swing fell from 1.172 V at -40 C to 1.118 V at 125 C. Series clamps hold the node at its rail from its own trip to the next edge, with the switch-gated clamp device at the rail, because next to the node its middle node dumped charge at the edge.
+
+### 2.38 Threshold of the ring's switches
+Standard-threshold pfet switches left the pfet source 0.31 V at -40 C and f/iring fell 3 %, so the pfet switch and its copy are low-threshold at L 0.5. Low-threshold clamps leaked 3.2 uA at 125 C, so the clamps stay standard-threshold. pfet_01v8_lvt has no model below L 0.35.
+
+### 2.39 Default tolerances on the steered ring
+The steered ring's fast edges moved its mean frequency by 0.46 % when the step limit was halved from 0.4 ns at the default tolerances. A first whole-macro trimmed run at those tolerances read -7.45 C at tt, against 1.81 C at trtol 1. ringchar runs at trtol 1 and reltol 1e-4, where halving the step moves f by at most 0.051 %.
+
+### 2.40 Supply staircase and short reads
+A 90 mV VDD step disturbs the reference's mirror gates, and the frequency then recovers with a time constant near 0.8 us after vreg has settled. The supply bench starts each supply from its own operating point. A three-period read at ss_cold, -40 C, doubled the supply figure, so every read spans at least 1 us.
+
+### 2.41 Code read at high resistors
+The trimmed bench's first read at code 10 needed four edges between 0.6 and 1.4 us, which failed where code 10 runs near 4 MHz. It spans three periods down to 1.9 MHz, which would ask for a code above 31.
+
 ## 3. Open concerns
 
 ### 3.1 Curvature of the frequency
-With M1 as 32 units of W 5 L 2, a two-point trim at 25 and 85 C of Iref alone left 1.94 C at tt. Ten units of W 5 L 2.8 cut it to 0.64 C (section 1). The ring is now the larger term. Its period behaves as a/I + b, with b = 32.6 ns at tt, 47.0 ns at ss_cold and 30.9 ns at ff_hot against a period near 200 ns, so f is compressed at cold, where the current is high. Fed with a current that falls 0.38 %/C, the ring alone reads +3.4 C off at -40 C at tt and +14.2 C at ss (benches/studies/ring_linearity.tcl, schematic). The buffers' own delay explains only about 7 ns of b. The rest is charge that the sources and switches move during each ramp, growing with the current: at 1 uA the falling node's nfet source carried 1.35 uA in transient against 1.06 uA at DC with the same bias. Eight variants of switch, buffer, source and capacitor sizes brought b no lower than 19.9 ns, and each made the ring's trimmed error worse, because they upset the balance of its temperature terms (2.16). A redesign of the starved stage (cascoded or longer sources, decoupled bias nodes) is needed before the trim_error row can be met. On the whole macro with the new reference and no mismatch, the trimmed bench reads 2.60 C at -40 C at tt, 18.5 C at ss_cold and 3.48 C at ff_hot (`signoff sim ... trimmed --samples 0`, schematic).
+The first ring's period behaved as a/I + b, with b = 32.6 ns at tt, 47.0 ns at ss_cold and 30.9 ns at ff_hot against a period near 200 ns, so f was compressed at cold, where the current is high. The stage forms of the plan were compared on the ring bench ringchar (schematic, the first three rows at default tolerances, so their frequencies carry up to 0.5 % of step error). The table gives the ring's own trimmed error against a current falling 0.38 %/C.
+
+| Form | Corner | b at 25 C (ns) | d | b slope (ps/C) | b bow (ns) | Charge share (%) | Ring current (uA) | Trimmed error (C) |
+|---|---|---|---|---|---|---|---|---|
+| First ring | tt | 28.1 | 0.139 | 31.9 | 1.31 | 18.0 | 3.35 | 4.12 |
+| First ring | ss_cold | 38.7 | 0.156 | -28.1 | 1.77 | 15.8 | 2.27 | 15.24 |
+| First ring | ff_hot | 24.8 | 0.154 | 29.7 | 1.01 | 19.1 | 5.60 | 0.94 |
+| Source at rail, switch at node | tt | -1.5 | -0.009 | -114.8 | 1.17 | 32.9 | 4.31 | 23.4 |
+| Steered, drains dumped to the rails | tt | -0.2 | -0.001 | -23.4 | 0.16 | 26.0 | 5.23 | 12.1 |
+| Starved first inverters | tt | 25.3 | 0.111 | -40.9 | 0.71 | 16.7 | 2.32 | 4.27 |
+| Steered, drains pre-set, clamps (kept) | tt | 7.44 | 0.036 | 4.2 | 0.89 | 14.2 | 6.25 | 2.03 |
+| Steered, drains pre-set, clamps (kept) | ss_cold | 11.4 | 0.046 | -15.3 | 0.84 | 13.5 | 4.75 | 11.18 |
+| Steered, drains pre-set, clamps (kept) | ff_hot | 5.73 | 0.033 | 25.5 | 1.23 | 14.3 | 9.23 | 5.28 |
+
+The source at its rail gave back charge when its switch closed, the steered form with dumped drains jumped from the rail to the switch's VSG at every edge, and the starved inverters left the stage's charge problem in place. The kept form meets d and, at tt, b's slope, but misses the bow (0.84 to 1.23 ns against 0.25 ns) and the charge share (13.5 to 14.3 % against 5 %). Its leakage at 125 C is 830 nA at tt and 3.63 uA at ff_hot, 27.7 % of the ring current there.
+
+On the whole macro with no mismatch, with the code picked from a read at code 10 and 25 C, the trimmed bench reads 1.81 C at tt, 13.70 C at ss_cold and 7.46 C at ff_hot (worst at -40 C, trimmed bench, ring schematic, other blocks extracted), against 3.19, 18.63 and 1.37 C for the first ring. At ss_cold the first buffer inverter switches near threshold at -40 C, so its delay grows at cold. At ff_hot the low-threshold devices' leakage lowers f at the hot end. The trim output's own slope in the macro is -0.29 %/C rather than the -0.38 %/C of the plan, so ringchar now follows the fitted slope of the trim output.
 
 ### 3.2 Ring current and bias headroom
-The ring draws 3.37 uA from vreg at tt against the 3.0 uA of the plan, because the first buffer inverters conduct through the slow ramp (about 1.4 uA). At ff_hot the low-threshold devices' leakage and crowbar bring it to 10.5 uA, which the regulator carries. At ss_cold the ring's pfet bias node vbp sits at 0.29 V at 1 uA and 0.15 V at 2 uA, under the 0.3 V that the plan asks of its nfet sink. These come from a scratch characterisation of ts_ring.
+The steered ring draws 6.25 uA from vreg at tt (ringchar), because every pfet source conducts all the time and each nfet source's dump half the time, and the macro's idle current is 10.29 uA against the 12 uA limit (current bench, tt). A 1.25 times larger stage current took the macro to 12.27 uA, so the node cannot be made mostly MIM by raising the current.
 
 ### 3.3 Frequency against ring current
-The period behaves as a/I plus about 28 ns of buffer delay, so f at 2 uA is 12 % below twice f at 1 uA (scratch, tt). The trim steps are therefore not equal in frequency, which the code search absorbs with its check read.
+With the first ring the period behaved as a/I plus about 28 ns, so f at 2 uA was 12 % below twice f at 1 uA. The steered ring gives 9.31 MHz at 2 uA against 4.82 MHz at 1 uA (ringchar, tt), 3.5 % below twice, so the trim steps are nearly equal in frequency.
 
 ### 3.4 Mismatch of the ring
-The untrimmed frequency sigma is 7.2 % of the mean in 30 samples at tt (mismatch bench, schematic, with the first reference), against 0.57 % for iout / Iref and 0.17 % for Iref. The ring's small sources (0.75/1.5) and switches set it. The same samples spread the trimmed error from 2.6 to 11.0 C (trimmed bench, first reference), so the case of the second review R2-1 holds for the ring as well as for the mirrors.
+With the first ring the untrimmed frequency sigma was 7.2 % of the mean in 30 samples at tt, set by its small sources and switches, against 0.57 % for iout / Iref and 0.17 % for Iref. The steered ring's units of 64 to 128 um2 bring it to 1.72 % in 10 samples at tt (mismatch bench, schematic ring). Its bias-leg devices run in moderate inversion near 0.7 to 1 % each rather than the planned 0.35 %, because the 0.75 V limit on the input diode at ss_cold rules out a 0.3 V overdrive.
 
 ## 4. Attempts on rows not met
 
@@ -140,6 +186,8 @@ Each attempt on a row that is still unmet is recorded here, with its figure.
 |---|---|---|---|
 | mismatch_trim_error | 1 | Reference curvature: M1 from 32 units of W 5 L 2 to 10 units of W 5 L 2.8 | With no mismatch, 2.60 C at tt, 18.5 C at ss_cold, 3.48 C at ff_hot (trimmed bench); unmet |
 | mismatch_trim_error | 2 | Ring fixed delay: eight variants of switch, buffer, source and node capacitor sizes (section 3.1) | b no lower than 19.9 ns at tt, and the ring's own trimmed error worse in every variant, so none was kept; unmet |
+| trimmed_error_nominal, mismatch_trim_error, ring_trim_error | 3 | New ring stage: three forms of the plan and two variants of the steered form compared on ringchar, the steered form with pre-set drains and clamps kept (section 3.1) | 1.81 C at tt, 13.70 C at ss_cold, 7.46 C at ff_hot (trimmed, no mismatch); ring alone 2.03, 11.18 and 5.28 C; unmet |
+| trimmed_error_nominal | 4 | Seven resizings of the steered ring: wider first inverter, lighter second inverter, smaller or larger node MIM, higher stage current, standard-threshold or longer MRP and MSP | Best within the current limit 10.27 C worst (ff_hot), but ring_drift rose to 0.039 %/C at tt, so the kept ring is that of attempt 3; a standard-threshold MRP alone read 0.26 C at ss_cold but -19.6 C at ff_hot; unmet |
 
 ## 5. Bench times
 
