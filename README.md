@@ -4,14 +4,14 @@ yuctsense is the on-die temperature sensor of a 1.8 V SKY130 microcontroller. It
 
 ## 1. Block diagram
 
-The signal path is shown below. Every analog block is an xschem leaf cell under cells/, and the top level is spice/yuctsense.spice.
+The signal path is shown below. Every analog block is an xschem leaf cell under cells/ with a Magic script under layout/ that draws it, and the top level is spice/yuctsense.spice. Each ring stage has a pfet and an nfet current source that conduct all the time. A switch steers each source onto the stage's node or into the far rail, a clamp holds the node at its rail until the next edge, and a two-inverter buffer reads the node and drives the next stage.
 
 ```
  vdd ──┬──────────────┬────────────────────────┬──────────────────┐
        │              │                        │                  │
   ┌────┴─────┐ vbp  ┌─┴────────┐ iring  ┌──────┴─────┐ ring  ┌────┴──────┐
   │ ts_ref   ├─────►│ ts_trim  ├───────►│ ts_ring    ├──────►│ ts_outbuf ├──► fout
-  │ VGS1 / R │ vbc  │ 18+code  │        │ 5 starved  │       │ Schmitt,  │
+  │ VGS1 / R │ vbc  │ 18+code  │        │ 5 steered  │       │ Schmitt,  │
   │ start-up │      │ units    │        │ stages and │       │ shifter   │
   └────┬─────┘      └────▲─────┘        │ buffers    │       └───────────┘
        │ vbn             │ code[4:0]    └─────▲──────┘
@@ -66,12 +66,14 @@ The rows ring_drift, ref_y_headroom, ref_z_minus_x and mismatch_trim_error are t
 
 ## 4. Setting up and running
 
-The project needs the machine's EDA tools on PATH: ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus Verilog, tclsh 8.6, and the SKY130 kit under PDK_ROOT (sky130A). It also needs `signoff`, the sign-off command of this workplace, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's EDA tools on PATH: ngspice 45 with XSPICE and vlnggen, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, tclsh 8.6, and the SKY130 kit under PDK_ROOT (sky130A). It also needs `signoff`, the sign-off command of this workplace, which judges every figure against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make check` | The test command: unit tests, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make netlist` | xschem leaf cells to build/cells/*.spice |
+| `make layout` | Every cell's Magic script to build/layout/CELL.gds, the core last |
+| `make drc lvs pex` | DRC, LVS and extraction of every drawn cell and of the core through signoff |
 | `make tb CORNER=tt VDD=1.8 TEMP=27` | The whole macro at one condition in ngspice, printing its frequency |
 | `make testmode CORNER=ff` | The whole macro with ts_testmode in d_cosim through Verilator |
 | `make unit` | tcltest cases of the measurements and the code search, and the Icarus tests of ts_testmode |
@@ -87,10 +89,11 @@ The folders are listed in the following table.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells |
+| layout/ | one Magic script a cell, and yuctsense.tcl, which places and wires the core |
 | spice/ | yuctsense.spice, the top level |
 | benches/ | ngspice decks, their post scripts and the measurement library |
 | rtl/ | ts_testmode.sv, its clock gate and its Icarus tests |
 | trim/ | the frequency code search in Tcl, with its tcltest cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest cases of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, the layout plot and its script in doc/plots/ |
