@@ -115,25 +115,25 @@ C {devices/lab_pin.sym} 1020 430 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l64 lab=vss}
 T {The switch signal gates the device at the rail. Next to the node, a floating} 1060 450 0 0 0.2 0.2 {}
 T {clamp node would dump its charge onto the node at the switching edge} 1060 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C[4:0] model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C[4:0] model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l65 lab=node4,node3,node2,node1,node0}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l66 lab=vss}
-T {4.5 fF MIM and about 13 fF of devices} 1240 180 0 0 0.2 0.2 {}
-T {give 5.0 MHz at 0.5 uA a stage} 1240 200 0 0 0.2 0.2 {}
+T {6.5 fF MIM and about 11 fF of devices} 1240 180 0 0 0.2 0.2 {}
+T {give 4.8 MHz at 0.5 uA a stage} 1240 200 0 0 0.2 0.2 {}
 T {Buffers and output taps} 1380 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 100 0 0 {name=MIP[4:0] L=0.35 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 100 0 0 {name=MIP[4:0] L=0.35 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 70 0 0 {name=l67 lab=vreg}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l68 lab=node4,node3,node2,node1,node0}
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l69 lab=mid4,mid3,mid2,mid1,mid0}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=l70 lab=vreg}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=MIN[4:0] L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=MIN[4:0] L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 270 0 0 {name=l71 lab=mid4,mid3,mid2,mid1,mid0}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l72 lab=node4,node3,node2,node1,node0}
 C {devices/lab_pin.sym} 1420 330 0 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l74 lab=vss}
-T {First inverter W 1.68: at ss_cold, -40 C it switches near threshold,} 1460 360 0 0 0.2 0.2 {}
-T {and W 1.26 left the trimmed macro reading 13.7 C high there} 1460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 100 0 0 {name=MBP[4:0] L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {First inverter W 1.26: at ss_cold, -40 C it switches near threshold,} 1460 360 0 0 0.2 0.2 {}
+T {and W 0.84 let the fixed delay rise by 4 ns there} 1460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 100 0 0 {name=MBP[4:0] L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1670 70 0 0 {name=l75 lab=vreg}
 C {devices/lab_pin.sym} 1630 100 0 0 {name=l76 lab=mid4,mid3,mid2,mid1,mid0}
 C {devices/lab_pin.sym} 1670 130 0 0 {name=l77 lab=buf4,buf3,buf2,buf1,buf0}
@@ -144,8 +144,7 @@ C {devices/lab_pin.sym} 1630 300 0 0 {name=l80 lab=mid4,mid3,mid2,mid1,mid0}
 C {devices/lab_pin.sym} 1670 330 0 0 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 1670 300 0 0 {name=l82 lab=vss}
 T {Low-threshold second inverter: with standard devices its} 1710 360 0 0 0.2 0.2 {}
-T {delay fell from 1.8 to 0.5 ns over -40 to 125 C at ss_cold.} 1710 380 0 0 0.2 0.2 {}
-T {pfet W 0.42 to lighten the first inverter's load} 1710 400 0 0 0.2 0.2 {}
+T {delay fell from 1.8 to 0.5 ns over -40 to 125 C at ss_cold} 1710 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MTP[4:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 70 0 0 {name=l83 lab=vreg}
 C {devices/lab_pin.sym} 1880 100 0 0 {name=l84 lab=buf4,buf3,buf2,buf1,buf0}

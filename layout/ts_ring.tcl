@@ -12,13 +12,13 @@ set dump_p    {pfet_01v8     0.42 0.15}
 set dump_n    {nfet_01v8     0.42 0.15}
 set clamp_p   {pfet_01v8     0.42 0.15}
 set clamp_n   {nfet_01v8     0.42 0.15}
-set first_p   {pfet_01v8_lvt 1.68 0.35}
-set first_n   {nfet_01v8_lvt 1.68 0.15}
-set second_p  {pfet_01v8_lvt 0.42 0.35}
+set first_p   {pfet_01v8_lvt 1.26 0.35}
+set first_n   {nfet_01v8_lvt 1.26 0.15}
+set second_p  {pfet_01v8_lvt 0.84 0.35}
 set second_n  {nfet_01v8_lvt 0.42 0.15}
 set tap_p     {pfet_01v8     0.84 0.15}
 set tap_n     {nfet_01v8     0.42 0.15}
-set node_cap  1.5
+set node_cap  1.8
 set bias_cap  15.8
 
 # ---------------------------------------------------------------- columns
