@@ -20,6 +20,9 @@ Each decision below gives the figure that settled it, with the bench and corner 
 | ts_ring | Node MIM 1.8 x 1.8 um, first inverter W 1.26 | A 1.5 um MIM with a W 1.68 inverter cut the worst trimmed error to 10.27 C but broke ring_drift (0.039 %/C at tt) | trimmed and ringdrift, three corners |
 | Benches | Ring reads at trtol 1 | Design failure 2.28 | scratch, tt |
 | regloop | Eight alternating 40 mV vref steps averaged in phase, ring on a bench bias at the code-0 current | Step margin 61.8 deg at tt, 67.5 deg bound at ff_hot, AC margin 80.8 deg at tt | regloop, tt and ff_hot |
+| ts_ldo | Load capacitor as four parallel units of 15.5 x 15.5 um in one column, placed over the reference's resistor array | The generator stops at 30 um a side; the column lies over the resistor (x 113.1 to 130.6 um of ts_ref), which has no metal3 or above | layout, core |
+| ts_trim | Unit array 3 x 17, point-symmetric about the centre slot, in a ring of dummies | Each group's centroid at the centre; trim ratio error 0.006 % worst (ff_hot) | trimratio, extracted |
+| Core | Ring along the bottom, trim mirror and reference above it, regulator over the resistor | 59,625 um2, against about 100,000 um2 with the blocks stacked | core configuration |
 
 ## 2. Design failures
 
@@ -147,6 +150,27 @@ A 90 mV VDD step disturbs the reference's mirror gates, and the frequency then r
 
 ### 2.41 Code read at high resistors
 The trimmed bench's first read at code 10 needed four edges between 0.6 and 1.4 us, which failed where code 10 runs near 4 MHz. It spans three periods down to 1.9 MHz, which would ask for a code above 31.
+
+### 2.42 Via pads beside MIM plates
+In ts_ldo, notches between via pads and their wires broke metal1 and metal2 spacing, and the pass gate's via3 island sat 0.8 um from Cc's bottom plate, where the MIM rules ask 1.2 and 1.34 um. The joining wires match the via width and the island sits 1.35 um away.
+
+### 2.43 Spare gate pads under minimum area
+The generator's spare gate pads on L 0.15 devices (0.067 um2) fall under the 0.083 um2 metal1 minimum. The spare pad is grown by 0.35 um away from the device.
+
+### 2.44 Gate line past its pad
+A wire drawn with its half-width added at both ends ran the ring's gate line 0.19 um past its pad onto the source and drain stripes and shorted them. Gate lines are exact rectangles.
+
+### 2.45 MIM bottom-plate strip
+With bconnect 0 the kit's MIM generator still draws a metal4 bottom-plate strip along the right edge, and a sideways top-plate lead shorted both plates (vbp to vreg, iring to vss). Leads leave upwards.
+
+### 2.46 Crossing tracks on metal3
+With iring below vreg among the ring's lower metal3 tracks, the iring pads that dropped to their track crossed vreg. vreg is the lowest track.
+
+### 2.47 Small node capacitor
+The generator clamps a MIM to its 2 um minimum side, while the rule allows 1 um. The node capacitors pass wmin and lmin to the generator.
+
+### 2.48 Wiring on the ring
+The first ring floorplan put 12.7 fF of wiring on each node. Moving the node capacitors under the vss rail, keeping node and mid a track apart and moving iring, vbp and the held-on gates onto metal3 tracks brought it to about 8 fF a node. The buffer nets still carry about 15 fF each and the buf4 net, which closes the ring along its 345 um length, 38 fF, so the extracted core runs at 2.83 MHz at tt against 4.83 MHz on the schematic (core configuration, macro bench). The node capacitor must be resized against the extracted layout, or the ring folded to shorten the return.
 
 ## 3. Open concerns
 
