@@ -46,7 +46,7 @@ proc read_at {code} {
     }
     check_operating_point $log
     lassign [waveform fout_$code.txt] times values
-    return [measure::frequency $times $values [expr {[setting VDD] / 2.0}] 3e-6 5e-6]
+    return [measure::frequency $times $values [expr {[setting VDD] / 2.0}] 0.7e-6 1.7e-6]
 }
 
 # ---------------------------------------------------------------- search

@@ -25,8 +25,6 @@ xload vdd fout ts_load
 vprobe fb vreg dc 0 ac 1
 
 .ic v(xring.node0)=0
-.nodeset v(vreg)={vref} v(iring)=0.55 v(xring.vbp)={vref - 0.67}
-.option klu
 
 * ---------------------------------------------------------------- loop gain and steps
 * With fb a gate, one voltage probe gives the loop gain exactly: -v(vreg)/v(fb).

@@ -41,8 +41,8 @@ close $channel
 
 # ---------------------------------------------------------------- run
 cd $folder
-if {[catch {exec ngspice -b tb.sp > tb.log 2>@1} message]} {
-    error "tb: ngspice failed, see $folder/tb.log"
+if {[catch {exec ngspice -b tb.sp > run.log 2>@1} message]} {
+    error "tb: ngspice failed, see $folder/run.log"
 }
 cd $root
 set post [file join $root benches post $bench.tcl]
@@ -52,5 +52,5 @@ if {[file exists $post]} {
     set ::env(SIGNOFF_TEMP) $temp
     puts [exec tclsh $post]
 } else {
-    puts [exec grep -E {^[a-z_0-9]+ += } [file join $folder tb.log]]
+    puts [exec grep -E {^[a-z_0-9]+ += } [file join $folder run.log]]
 }
