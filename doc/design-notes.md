@@ -215,23 +215,24 @@ Each attempt on a row that is still unmet is recorded here, with its figure.
 
 ## 5. Bench times
 
-The run of `.ci/run` on commit f9c3f32 took 1146 s for the specification table and 41 s for the planted fault, on 8 cores. The wall time of each bench, summed over its runs, is given in the following table (benches/times.tcl). The trimmed bench's 30 samples at four temperatures are the largest share.
+The run of `.ci/run` on a clean clone of commit f046b5a, on 8 cores, took 1900 s for the specification table of signoff/yuctsense.toml, after 43 to 330 s for each drawn block's own configuration. The wall time of each bench, summed over its runs, is given in the following table (benches/times.tcl). The runs shared the machine eight at a time, so each took longer than alone: supply and tempco took about 130 to 190 s a corner alone and 430 s here.
 
 | Bench | Runs | Mean s | Total s |
 |---|---|---|---|
-| trimmed | 30 | 115 | 3445 |
-| supply | 3 | 497 | 1492 |
-| tempco | 3 | 321 | 964 |
-| startup | 6 | 151 | 907 |
-| mismatch | 30 | 28 | 848 |
-| testmode | 3 | 174 | 521 |
-| fcode | 3 | 68 | 205 |
-| ringdrift | 3 | 68 | 204 |
-| regloop | 3 | 32 | 97 |
-| refstart | 6 | 11 | 64 |
-| current | 1 | 55 | 55 |
-| macro | 1 | 25 | 25 |
-| logic | 1 | 6 | 6 |
-| refop | 3 | 2 | 5 |
+| trimmed | 33 | 193 | 6371 |
+| supply | 3 | 431 | 1294 |
+| tempco | 3 | 430 | 1291 |
+| mismatch | 30 | 40 | 1212 |
+| startup | 6 | 152 | 913 |
+| testmode | 3 | 251 | 753 |
+| ringchar | 3 | 210 | 629 |
+| ringdrift | 3 | 117 | 350 |
+| regloop | 3 | 77 | 230 |
+| current | 1 | 171 | 171 |
+| fcode | 3 | 46 | 137 |
+| refstart | 6 | 15 | 91 |
+| macro | 1 | 39 | 39 |
+| logic | 1 | 9 | 9 |
+| refop | 3 | 1 | 4 |
 
-Against the plan's CPU budgets, supply (about 8 minutes a corner against 3), tempco (5 against 4) and startup (2.5 a run against 2) run over. The longest supply run took 525 s at ff_hot, so the bench's time-out was raised from 9 to 20 minutes, tempco's from 12 to 15 and startup's from 6 to 10, to leave room on a slower machine. The reference and trim mirror hold about 250 transistors as repeated instances, which dominates the cost of every whole-macro point.
+The benches sum to about 13,500 s, about 225 CPU-minutes, against the plan's 200 in all, so the run would not finish on two cores inside CI's limit; it is listed in signoff/pending. The trimmed bench is half of it: its 33 runs read five transients each at trtol 1 on four extracted blocks. In that run the tempco and supply benches at tt and ff_hot, one start-up run and one reference start-up run hit their time-outs under the full machine, and the code search still read the macro deck's old window. Both were mended in later commits, and the time-outs now leave room over the loaded runs.
