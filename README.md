@@ -1,6 +1,6 @@
 # yuctsense
 
-yuctsense is the on-die temperature sensor of a 1.8 V SKY130 microcontroller. It is a temperature-to-frequency hard macro with a production test mode. A threshold-referenced current falls with temperature, a five-bit mirror scales it by the frequency code, and it starves a buffered ring oscillator on a rail regulated to the chip's 1.2 V reference. The output fout runs near 5 MHz at 25 C and falls by 0.27 %/C on average from -40 to 125 C at tt (tempco bench of the run in section 3, schematic). In production test a small counter measures fout over a window of the tester clock and shifts the count out on tdo, and the microcontroller turns counts into degrees with two trim words.
+yuctsense is the on-die temperature sensor of a 1.8 V SKY130 microcontroller. It is a temperature-to-frequency hard macro with a production test mode. A threshold-referenced current falls with temperature, a five-bit mirror scales it by the frequency code, and it starves a buffered ring oscillator on a rail regulated to the chip's 1.2 V reference. The output fout runs near 5 MHz at 25 C and falls with temperature, by at least 0.169 %/C at ss_cold (tempco bench of the run in section 3). In production test a small counter measures fout over a window of the tester clock and shifts the count out on tdo, and the microcontroller turns counts into degrees with two trim words.
 
 ## 1. Block diagram
 
@@ -39,30 +39,42 @@ The macro's pins are listed in the following table. The analog core is the subci
 
 ## 3. Results
 
-The figures below come from `.ci/run` on a clean clone of commit f9c3f32, which ran `signoff run signoff/yuctsense.toml` at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Every analog figure is from the schematic with estimated wire loads, because the core is not drawn yet. No figure comes from the model, which is not built yet. The worst corner is given for each row.
+The figures below come from `.ci/run` on a clean clone of commit f046b5a at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low), unless the row says otherwise. In the macro's rows ts_ref, ts_trim, ts_ldo and ts_outbuf run from their extracted layouts and ts_ring from its schematic, because the drawn ring's wiring slows it (see below). That run ended in SIGNOFF FAIL. Its frequency_code and one regulator corner failed on bench faults that were mended afterwards (figures from `signoff sim` on commit 1de75a3), and tempco, supply and start-up runs at tt and ff_hot hit their time-outs, which were raised afterwards, so those rows give the corners that finished. No figure comes from the model, which is not built yet. The worst corner is given for each row.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
-| frequency_typical | 4.5 to 5.5 | 4.909 | MHz | tt | schematic | met |
-| frequency_code | at most 3 | 1.517 | % | tt, 25 C | schematic | met |
-| slope | at least 0.1 | 0.137 | %/C | ss_cold | schematic | met on the schematic |
-| supply_error | at most 3 | 1.778 | C | ss_cold | schematic | met on the schematic |
-| settle | at most 20 | 8.49 | us | ss_cold, 1 us ramp | schematic | met |
-| count | at most 1 | 0.414 | counts | ss_cold | schematic with the RTL | met |
-| idle_current | at most 12 | 7.669 | uA | tt | schematic | met |
-| regulator_phase_margin | at least 45 | 69.5 | deg | ff_hot | schematic | met |
-| reference_startup | at most 20 | 7.66 | us | ss_cold, 1 us ramp | schematic | met |
-| logic_bench | at most 0 | 0 | failures | Icarus | RTL | met |
-| logic_reset | at most 0 | 0 | outputs | Icarus | RTL | met |
-| frequency_sigma (stretch) | at most 0.03 | 0.069 | sigma/mean | tt, 30 samples | schematic | missed |
-| ring_drift | at most 0.03 | 0.0221 | %/C | ff_hot | schematic | met |
-| ref_y_headroom | at least 0.3 | 0.598 | V | ss_cold | schematic | met |
-| ref_z_minus_x | at least 0.1 | 0.146 | V | ss_cold | schematic | met |
-| mismatch_trim_error | at most 2.5 | 10.45 | C | tt, sample 6 of 30 | schematic | missed, pending |
+| frequency_typical | 4.5 to 5.5 | 4.819 | MHz | tt | leaves extracted, ring schematic | met |
+| frequency_code | at most 3 | 1.350 | % | ff_hot, 25 C (1de75a3) | leaves extracted, ring schematic | met |
+| slope | at least 0.1 | 0.169 | %/C | ss_cold only | leaves extracted, ring schematic | met at ss_cold |
+| supply_error | at most 3 | 0.469 | C | ss_cold only | leaves extracted, ring schematic | met at ss_cold |
+| settle | at most 20 | 10.18 | us | ss_cold, 1 us ramp | leaves extracted, ring schematic | met on five of six runs |
+| count | at most 1 | 0.250 | counts | tt | leaves extracted with the RTL | met |
+| idle_current | at most 12 | 10.48 | uA | tt | leaves extracted, ring schematic | met |
+| regulator_phase_margin | at least 45 | 54.8 | deg | ss_cold (1de75a3) | leaves extracted, ring schematic | met |
+| reference_startup | at most 20 | 8.52 | us | ss_cold, 1 us ramp | leaves extracted | met on five of six runs |
+| logic_bench, logic_reset | at most 0 | 0 | | Icarus | RTL | met |
+| frequency_sigma (stretch) | at most 0.03 | 0.016 | sigma/mean | tt, 29 samples | leaves extracted, ring schematic | met |
+| ring_drift | at most 0.03 | 0.0328 | %/C | ff_hot | ring schematic | missed, pending |
+| ref_y_headroom | at least 0.3 | 0.598 | V | ss_cold | extracted | met |
+| ref_z_minus_x | at least 0.1 | 0.146 | V | ss_cold | extracted | met |
+| ring_trim_error | at most 1.5 | 13.4 | C | ss_cold (2.18 at tt) | ring schematic | missed, pending |
+| trimmed_error_nominal | at most 2.5 | 13.99 | C | ss_cold, -40 C (2.15 at tt, 5.96 at ff_hot) | leaves extracted, ring schematic | missed, pending |
+| mismatch_trim_error | at most 2.5 | 2.80 | C | tt, worst of the first nine samples | leaves extracted, ring schematic | missed, pending |
 | trim_error, trim_error_0_70, model_agreement | | | C | | model | not built |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | | flow | not built |
 
-The rows ring_drift, ref_y_headroom, ref_z_minus_x and mismatch_trim_error are the project's own, from the design review. The macro meets its main function and every stability and start-up row at all three corners. Its error after a two-point trim does not meet 2.5 C yet: with no mismatch the trimmed bench, run alone at each corner, reads 2.6 C at tt and 18.5 C at ss_cold at -40 C (schematic), because the ring's fixed delay compresses the frequency at cold. The design notes (section 3) give the analysis, and signoff/pending lists every row and part still open. The logic bench drives fring from fixed-frequency sources in Icarus, because the real-number model is not built yet.
+Each drawn block has a configuration of its own, with DRC, LVS and one row on the extracted block, in the same run. They are listed in the following table.
+
+| Block | Row | Worst | Where | DRC, LVS | Area um2 |
+|---|---|---|---|---|---|
+| ts_ref | ref_y_headroom at least 0.3 V | 0.598 V | ss_cold | pass | 12,909 |
+| ts_trim | trim_ratio, code 31 over code 0 against 49/18, at most 1 % | 0.006 % | ff_hot | pass, planted layout fault caught | 8,179 |
+| ts_ldo | ldo_phase_margin at least 45 deg | 56.1 deg | tt | pass | 5,171 |
+| ts_outbuf | outbuf_duty at most 5 % | 1.61 % | ss_cold | pass | 394 |
+| ts_ring | ring_trim_error at most 1.5 C | no value: too few edges in the window | | pass | 9,554 |
+| core (yuctsense) | core_frequency 4.5 to 5.5 MHz at tt | 2.86 MHz | tt | pass | 59,625 |
+
+The rows from ring_drift on are the project's own, from the design review, and so are the block rows. The ring was redesigned as a steered stage, which cut its fixed delay from 28 to 7.4 ns at tt and the untrimmed frequency sigma from 6.9 % to 1.6 %, and the trimmed error meets 2.5 C at tt. At ss_cold the ring's buffer delay still grows at -40 C and at ff_hot its low-threshold devices leak, so the trimmed error misses there after four recorded attempts (design notes, sections 3 and 4). The drawn ring passes DRC and LVS, but its wiring (about 8 fF a node and 15 to 38 fF on each buffer output) brings the extracted core to 2.86 MHz, so the macro's rows still use the ring's schematic. signoff/pending lists every row and part still open. The layout of the core is shown in doc/yuctsense-layout.png, drawn by doc/plots/layout_png.py.
 
 ## 4. Setting up and running
 
