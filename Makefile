@@ -109,6 +109,12 @@ pex: netlist layout
 	done; \
 	for cell in $(CORE); do signoff extract signoff/core.toml $$cell || status=1; done; exit $$status
 
+# ---------------------------------------------------------------- trim words
+READS ?=
+
+trim:
+	@tclsh trim/words.tcl $(READS)
+
 # ---------------------------------------------------------------- parts not built yet
-model flow trim:
+model flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
