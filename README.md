@@ -89,9 +89,28 @@ The project needs the machine's EDA tools on PATH: ngspice 45 with XSPICE and vl
 | `make drc lvs pex` | DRC, LVS and extraction of every drawn cell and of the core through signoff |
 | `make tb CORNER=tt VDD=1.8 TEMP=27` | The whole macro at one condition in ngspice, printing its frequency |
 | `make testmode CORNER=ff` | The whole macro with ts_testmode in d_cosim through Verilator |
-| `make unit` | tcltest cases of the measurements and the code search, and the Icarus tests of ts_testmode |
+| `make unit` | tcltest cases of the measurements, the code search and the trim words, and the Icarus tests of ts_testmode |
+| `make trim READS="read25.txt read85.txt"` | The trim words G and O of a part from its two test-mode reads, failing on a bad read |
 | `signoff sim signoff/yuctsense.toml BENCH --corner tt` | One bench at one corner while designing |
 | `make corners` | ringdrift, refop, regloop and mismatch (with no samples) at the four crossing corners of signoff/crossings/, outside CI, with the table in build/corners/table.md |
+
+Each test-mode read is a text file of `key value` lines, as the tester writes it. Every key must be given exactly once, a `#` starts a comment, and any other line fails the trim. The keys are listed in the following table.
+
+| Key | Value |
+|---|---|
+| temperature_c | Temperature of the insertion in C, decimal |
+| code | Frequency code of the read, 0 to 31 |
+| window_us | Count window in us (16 clk_ref periods) |
+| count | Count of the tdo frame, 1 to 1048574 |
+
+Both reads must use the same code and window and lie at least 20 C apart, and the count must fall with temperature. The microcontroller computes T = (G N + O) / 2^16 in C with a 64-bit product, where N is a count at the same code and window. With the reads committed in tests/cases/, make trim prints the following.
+
+```
+$ make trim READS="tests/cases/read25.txt tests/cases/read85.txt"
+G          -4369
+O       23535828
+slope  -0.066666 C per count
+```
 
 `make tb` loads the kit's own corner section for CORNER (tt, ss, ff, sf or fs) with nominal resistors and capacitors. The sign-off corners of signoff/yuctsense.limits.toml also move the passives. CI runs `.ci/run`, which installs its packages, checks that the tools are present and runs `make check`.
 
@@ -106,7 +125,7 @@ The folders are listed in the following table.
 | spice/ | yuctsense.spice, the top level |
 | benches/ | ngspice decks, their post scripts and the measurement library |
 | rtl/ | ts_testmode.sv, its clock gate and its Icarus tests |
-| trim/ | the frequency code search in Tcl, with its tcltest cases |
+| trim/ | the frequency code search and the trim words in Tcl, with their tcltest cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tcltest cases of the measurements, with their inputs in tests/cases/ |
+| tests/ | tcltest cases of the measurements, with their inputs and the trim's reads in tests/cases/ |
 | doc/ | design review, design notes, the layout plot and its script in doc/plots/ |
