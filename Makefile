@@ -115,6 +115,16 @@ READS ?=
 trim:
 	@tclsh trim/words.tcl $(READS)
 
+# ---------------------------------------------------------------- model
+# The model bench fits the coefficients from the block benches at one
+# sign-off corner (tt, ss_cold or ff_hot; ss and ff name the last two).
+MODEL_CORNER := $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
+
+model: netlist layout
+	@rm -rf $(BUILD)/model
+	signoff sim signoff/yuctsense.toml model --corner $(MODEL_CORNER) --out $(BUILD)/model
+	@grep -E '^[a-z0-9_]+ = ' $(BUILD)/model/spec/model/$(MODEL_CORNER)/command.log
+
 # ---------------------------------------------------------------- parts not built yet
-model flow:
+flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -202,25 +202,30 @@ for {set temperature -40} {$temperature <= 125} {incr temperature 5} {
 set reads [model_reads sweep $points]
 set worst 0.0
 set worstMiddle 0.0
+set channel [open [run_file trimmed.txt] w]
 foreach point $points reading [trimmed $trimReads $reads] {
-    set temperature [lindex $point 0]
+    lassign $point temperature supply
+    puts $channel "$temperature $supply [format %.4f [expr {$reading - $temperature}]]"
     set error [expr {abs($reading - $temperature)}]
     set worst [expr {max($worst, $error)}]
     if {$temperature >= 0 && $temperature <= 70} {
         set worstMiddle [expr {max($worstMiddle, $error)}]
     }
 }
+close $channel
 measure::figure trim_error_c $worst
 measure::figure trim_error_0_70_c $worstMiddle
 
 # ---------------------------------------------------------------- transistors
 # The whole macro is read at code 10 and 25 C, and then at the code that
-# the trim procedure picks. Its frequencies become production counts.
-set log [run_deck modelreads read10]
+# the trim procedure picks. The code read only has to land within a code,
+# so it stops at 1.8 us. The frequencies become production counts.
+set log [run_deck modelreads read10 {{tran 0\.5n 2\.8u} {tran 0.5n 1.8u}}]
 check_operating_point $log
 lassign [waveform fout_25.txt] times values
 set fread [measure::frequency $times $values [expr {$vdd / 2.0}] 0.8e-6 1.8e-6]
 set macroCode [trim::frequency_code $fread $nominal]
+measure::figure read_mhz [expr {$fread / 1e6}]
 measure::figure macro_code $macroCode
 
 set macroTemperatures {-40 25 27 85 125}
@@ -229,7 +234,7 @@ set log [run_deck modelreads reads [list {^\.param code = 10$} ".param code = $m
 check_operating_point $log
 foreach temperature $macroTemperatures {
     lassign [waveform fout_$temperature.txt] times values
-    set frequency [measure::frequency $times $values [expr {$vdd / 2.0}] 0.8e-6 1.8e-6]
+    set frequency [measure::frequency $times $values [expr {$vdd / 2.0}] 1.8e-6 2.8e-6]
     measure::figure macro_mhz_[label $temperature]c [expr {$frequency / 1e6}]
     set macro($temperature) [dict create temperature_c $temperature code $macroCode window_us $window \
                                  count [expr {round($frequency * $window * 1e-6)}]]

@@ -22,12 +22,14 @@ xload vdd fout ts_load
 * A trtol of 1 holds the truncation error of the period below 0.01 %.
 .option klu trtol=1
 
-* The reads run from 0.8 to 1.8 us, as in the mismatch bench.
+* The reads run from 1.8 to 2.8 us. vreg dips by about 50 mV once the ring
+* starts and recovers with a time constant of about 0.5 us, so a read from
+* 0.8 us ran 0.5 % fast at 125 C (ss_cold).
 .control
 save v(fout)
 foreach temperature 25
   option temp=$temperature
-  tran 0.5n 1.8u 0 2n
+  tran 0.5n 2.8u 0 2n
   wrdata fout_{$temperature}.txt v(fout)
   destroy all
 end

@@ -12,9 +12,9 @@ namespace eval fit {
 # Gaussian elimination with partial pivoting on a square system.
 proc fit::solve {matrix vector} {
     set size [llength $vector]
-    for {set row 0} {$row < $size} {incr row} {
-        lset matrix $row end+1 [lindex $vector $row]
-    }
+    set matrix [lmap line $matrix value $vector {
+        lmap entry [list {*}$line $value] {expr {double($entry)}}
+    }]
     for {set column 0} {$column < $size} {incr column} {
         set pivot $column
         for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
