@@ -1,20 +1,36 @@
 // ------------------------------------------------------------------------------
-// harness.svh  Clocks, stimulus and frame reader of the ts_testmode tests
+// harness.svh  Model ring, stimulus and frame reader of the ts_testmode tests
 // ------------------------------------------------------------------------------
 
   logic clk_ref = 1'b0;
   logic rst_n;
   logic test_en = 1'b0;
-  logic fring   = 1'b0;
+  wire  fring;
   wire  tdo;
 
+  real        temp_c       = 25.0;
+  real        supply       = 1.8;
+  logic [4:0] code         = 5'd10;
+  wire        fout;
+  real        freq_hz;
+
   real    clk_half     = 312.5;
-  real    ring_half    = 100.0;
-  real    ring_hold    = 0.0;
-  bit     ring_stopped = 1'b0;
+  bit     ring_run     = 1'b1;
+  bit     ring_unknown = 1'b0;
+  int     ring_divide  = 1;
+  int     ring_toggles = 0;
+  logic   ring_divided = 1'b0;
   integer seed         = 1;
   int     passed       = 0;
   int     failed       = 0;
+
+  yuctsense_model ring (
+      .temp_c  (temp_c),
+      .vdd     (supply),
+      .code    (code),
+      .fout    (fout),
+      .freq_hz (freq_hz)
+  );
 
   ts_testmode dut (
       .clk_ref (clk_ref),
@@ -28,15 +44,19 @@
 
   always #(clk_half) clk_ref = ~clk_ref;
 
-  // ring_hold stretches one half period once, which moves the ring phase
-  initial forever begin
-    #(ring_half);
-    if (ring_hold > 0.0) begin
-      #(ring_hold);
-      ring_hold = 0.0;
+  // divided ring
+  always @(fout) begin
+    ring_toggles++;
+    if (ring_toggles >= ring_divide) begin
+      ring_toggles = 0;
+      ring_divided = ~ring_divided;
     end
-    fring = ring_stopped ? 1'b0 : ~fring;
   end
+
+  // The model always oscillates. A dead ring is stood in for by gating its
+  // output here, and a ring far below the model's range by dividing it.
+  assign fring = ring_unknown ? 1'bx
+               : ring_run & (ring_divide > 1 ? ring_divided : fout);
 
   // ---------------------------------------------------------------- helpers
 
@@ -44,18 +64,47 @@
     return real'($random(seed) & 32'h7fff_ffff) / 2147483648.0;
   endfunction
 
-  function automatic real window_us();
-    return 32.0 * clk_half / 1000.0;
+  function automatic real window_s();
+    return 32.0 * clk_half * 1.0e-9;
+  endfunction
+
+  function automatic real ring_hz();
+    return ring_run ? freq_hz / ring_divide : 0.0;
+  endfunction
+
+  function automatic real expected_count();
+    return ring_hz() * window_s();
+  endfunction
+
+  function automatic real count_error(input logic [19:0] value);
+    real error;
+    if ($isunknown(value)) return 1.0e9;
+    error = real'(value) - expected_count();
+    return error < 0.0 ? -error : error;
+  endfunction
+
+  function automatic bit count_ok(input logic [19:0] value);
+    return count_error(value) <= 1.0;
+  endfunction
+
+  function automatic string count_detail(input logic [19:0] value);
+    return $sformatf("value %0d, expected %.2f at %.4f MHz", value, expected_count(),
+                     ring_hz() * 1.0e-6);
   endfunction
 
   task automatic set_clock(input real mhz);
     clk_half = 500.0 / mhz;
   endtask
 
-  task automatic set_ring(input real mhz);
-    ring_stopped = 1'b0;
-    ring_half    = 500.0 / mhz;
-    ring_hold    = 2.0 * ring_half * uniform();
+  // Conditions of the model. The half period in flight when they change
+  // still has the old frequency, so two edges are let through.
+  task automatic set_ring(input real celsius, input real volts, input int word);
+    temp_c      = celsius;
+    supply      = volts;
+    code        = 5'(word);
+    ring_run    = 1'b1;
+    ring_divide = 1;
+    repeat (2) @(fout);
   endtask
 
   task automatic check(input string name, input bit ok, input string detail);
@@ -75,9 +124,10 @@
     repeat (2) @(negedge clk_ref);
   endtask
 
-  // Raise test_en at a random point of a clk_ref cycle
+  // Raise test_en after 1 to 8 clk_ref cycles and at a random point of the
+  // last, so that the window opens at a random phase of the ring
   task automatic raise_test_en();
-    @(posedge clk_ref);
+    repeat (1 + $rtoi(8.0 * uniform())) @(posedge clk_ref);
     #(2.0 * clk_half * uniform());
     test_en = 1'b1;
   endtask

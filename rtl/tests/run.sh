@@ -8,7 +8,7 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 build=${BUILD_DIR:-${SIGNOFF_DIR:-$root/build}/rtl}
-sources=("$root/rtl/ts_testmode.sv" "$root/rtl/ts_clkgate.sv")
+sources=("$root/rtl/ts_testmode.sv" "$root/rtl/ts_clkgate.sv" "$root/model/yuctsense.sv")
 
 mkdir -p "$build"
 passed=0

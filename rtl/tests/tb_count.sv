@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// tb_count.sv  Counts against f x window at several ring frequencies
+// tb_count.sv  Counts against the model's f x window over its range
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -10,34 +10,34 @@ module tb_count;
 
   localparam int TRIALS = 8;
 
-  // Measure TRIALS times at one clock and ring frequency
-  task automatic sweep(input real clk_mhz, input real ring_mhz, input int trials);
+  // Measure at one clock and one condition of the model
+  task automatic sweep(input real clk_mhz, input real celsius, input real volts,
+                       input int word, input int trials);
     logic [19:0] value;
     bit          found;
     int          cycles;
-    real         expected;
     real         error;
     real         worst;
     int          misses;
 
     set_clock(clk_mhz);
-    expected = ring_mhz * window_us();
-    worst    = 0.0;
-    misses   = 0;
+    set_ring(celsius, volts, word);
+    worst  = 0.0;
+    misses = 0;
     for (int trial = 0; trial < trials; trial++) begin
-      set_ring(ring_mhz);
       repeat (3) @(posedge clk_ref);
       measure(value, found, cycles);
-      error = found ? real'(value) - expected : 1.0e9;
-      if (error < 0.0) error = -error;
+      error = found ? count_error(value) : 1.0e9;
       if (error > worst) worst = error;
       if (!found || error > 1.0) begin
         misses++;
-        $display("note: trial %0d read %0d, expected %.2f", trial, value, expected);
+        $display("note: trial %0d, %s", trial, count_detail(value));
       end
     end
-    check($sformatf("count_%.2fMHz_clk%.3fMHz", ring_mhz, clk_mhz), misses == 0,
-          $sformatf("%0d trials, expected %.2f, worst error %.2f counts", trials, expected, worst));
+    check($sformatf("count_%0gC_%.2fV_code%0d_clk%.3fMHz", celsius, volts, word, clk_mhz),
+          misses == 0,
+          $sformatf("%0d trials at %.4f MHz, expected %.2f, worst error %.2f counts",
+                    trials, ring_hz() * 1.0e-6, expected_count(), worst));
   endtask
 
   initial begin
@@ -45,18 +45,23 @@ module tb_count;
     reset_dut();
 
     // 10 us window
-    sweep(1.6, 2.3,  TRIALS);
-    sweep(1.6, 3.0,  TRIALS);
-    sweep(1.6, 5.0,  TRIALS);
-    sweep(1.6, 8.0,  TRIALS);
-    sweep(1.6, 4.97, TRIALS);
-    sweep(1.6, 6.43, TRIALS);
+    sweep(1.6,   25.0, 1.80, 10, TRIALS);
+    sweep(1.6,   27.0, 1.80, 10, TRIALS);
+    sweep(1.6,   85.0, 1.80, 10, TRIALS);
+    sweep(1.6,  -40.0, 1.80, 10, TRIALS);
+    sweep(1.6,  125.0, 1.80, 10, TRIALS);
+    sweep(1.6,    0.0, 1.90, 20, TRIALS);
+    sweep(1.6,   60.0, 1.70,  5, TRIALS);
+
+    // ends of the model's range
+    sweep(1.6,  125.0, 1.62,  0, TRIALS);
+    sweep(1.6,  -40.0, 1.98, 31, TRIALS);
 
     // fastest tester clock, slowest ring
-    sweep(4.0, 2.3, TRIALS);
+    sweep(4.0,  125.0, 1.62,  0, TRIALS);
 
     // 1 ms production window
-    sweep(0.016, 5.0, 2);
+    sweep(0.016, 25.0, 1.80, 10, 2);
 
     finish();
   end

@@ -23,18 +23,18 @@ module tb_reset;
   initial begin
     if (!$value$plusargs("seed=%d", seed)) seed = 4;
     set_clock(1.6);
-    set_ring(5.0);
+    set_ring(25.0, 1.8, 10);
 
     // Reset with every other input unknown, then released with them driven
-    test_en = 1'bx;
-    fring   = 1'bx;
-    rst_n   = 1'b0;
+    test_en      = 1'bx;
+    ring_unknown = 1'b1;
+    rst_n        = 1'b0;
     #1;
     watching = 1'b1;
     check("tdo_in_reset", tdo === 1'b0, $sformatf("tdo %b with inputs unknown", tdo));
     #2_000;
-    test_en = 1'b0;
-    fring   = 1'b0;
+    test_en      = 1'b0;
+    ring_unknown = 1'b0;
     #2_000;
     rst_n = 1'b1;
     repeat (40) @(negedge clk_ref);
@@ -67,8 +67,7 @@ module tb_reset;
 
     // a measurement after reset
     measure(value, found, cycles);
-    check("count_after_reset", found && value >= 20'd49 && value <= 20'd51,
-          $sformatf("value %0d, expected 50", value));
+    check("count_after_reset", found && count_ok(value), count_detail(value));
 
     $display("unknown_outputs = %0d", int'(tdo_unknown));
     finish();
