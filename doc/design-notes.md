@@ -26,6 +26,7 @@ Each decision below gives the figure that settled it, with the bench and corner 
 | ts_trim | Unit array 3 x 17, point-symmetric about the centre slot, in a ring of dummies | Each group's centroid at the centre; trim ratio error 0.006 % worst (ff_hot) | trimratio, extracted |
 | Core | Ring along the bottom, trim mirror and reference above it, regulator over the resistor | 59,625 um2, against about 100,000 um2 with the blocks stacked | core configuration |
 | Trim | G rounded first, O rounded at the colder read, and a trim refused when \|G\| is below 500 | At the 1 ms window (5012 counts at 25 C, G = -4369) T is exact at the colder read to 2^-17 C, and the rounding of G moves it by at most 0.011 C 100 C away (0.0015 C worst from -40 to 125 C on a linear part of 5000 counts), against 0.067 C for one count. \|G\| of 500 holds that to 0.1 C, for windows up to about 6.5 ms at 5 MHz and 0.4 %/C. With 32-bit words and a 20-bit count, \|G N + O\| stays below 2^52, so a 64-bit product never overflows | trim/tests/words.test, synthetic reads |
+| ts_testmode | Planted logic fault: a window one clk_ref cycle long, not a synchroniser fault | With the count enable taken from the first stage of the window synchroniser, or with that synchroniser cut to one stage, the logic bench read 37 passed and 0 failed, because both ends of the window move by the same ring edge and a zero-delay simulation has no metastability. The 17-cycle window failed 20 of the 37 checks with the bench's own seeds, and every count case above twice the tester clock with seeds 11 to 20 | logic bench, Icarus, RTL with the model at tt |
 
 ## 2. Design failures
 
