@@ -44,6 +44,14 @@
 
   always #(clk_half) clk_ref = ~clk_ref;
 
+  // A wait for an event that never comes ends here with no DONE line, so
+  // run.sh counts the test as unfinished rather than the bench timing out.
+  initial begin
+    #400_000_000;
+    $display("FAIL watchdog: still running after 0.4 s of simulated time");
+    $finish;
+  end
+
   // divided ring
   always @(fout) begin
     ring_toggles++;
