@@ -44,12 +44,12 @@
 
   always #(clk_half) clk_ref = ~clk_ref;
 
-  // A wait for an event that never comes ends here with no DONE line, so
-  // run.sh counts the test as unfinished rather than the bench timing out.
+  // A wait for an event that never comes, such as a busy stuck high, fails
+  // here rather than running into the bench's time-out.
   initial begin
     #400_000_000;
-    $display("FAIL watchdog: still running after 0.4 s of simulated time");
-    $finish;
+    check("watchdog", 1'b0, "still running after 0.4 s of simulated time");
+    finish();
   end
 
   // divided ring

@@ -5,6 +5,12 @@
 
 set -euo pipefail
 
+# With --figures the exit status says only whether every test compiled and
+# finished, because signoff takes a non-zero exit for a bench that could not
+# run and would then ignore the failures figure.
+figures_only=0
+[[ "${1:-}" == "--figures" ]] && figures_only=1
+
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 build=${BUILD_DIR:-${SIGNOFF_DIR:-$root/build}/rtl}
@@ -13,6 +19,7 @@ sources=("$root/rtl/ts_testmode.sv" "$root/rtl/ts_clkgate.sv" "$root/model/yucts
 mkdir -p "$build"
 passed=0
 failed=0
+broken=0
 unknown=""
 
 for bench in "$here"/tb_*.sv; do
@@ -23,6 +30,7 @@ for bench in "$here"/tb_*.sv; do
         cat "$log"
         echo "FAIL $name: does not compile"
         failed=$((failed + 1))
+        broken=$((broken + 1))
         continue
     fi
     vvp -n "$build/$name.vvp" >> "$log" 2>&1 || true
@@ -36,6 +44,7 @@ for bench in "$here"/tb_*.sv; do
         tail -n 20 "$log"
         echo "FAIL $name: did not finish"
         failed=$((failed + 1))
+        broken=$((broken + 1))
     fi
 
     value=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$log")
@@ -46,10 +55,15 @@ done
 if [[ -z "$unknown" ]]; then
     echo "FAIL reset test printed no unknown_outputs"
     failed=$((failed + 1))
+    broken=$((broken + 1))
     unknown=1
 fi
 
 echo "$passed passed, $failed failed"
 echo "unknown_outputs = $unknown"
 echo "failures = $failed"
-[[ $failed -eq 0 ]]
+if [[ $figures_only -eq 1 ]]; then
+    [[ $broken -eq 0 ]]
+else
+    [[ $failed -eq 0 ]]
+fi
