@@ -193,6 +193,9 @@ A track pitch of 0.6 um would have shortened every climb across the ring's chann
 ### 2.54 Start-up settling read the time-step jitter
 In the .ci/run of commit a487b50, with the drawn ring, the start-up bench at tt and a 1 us ramp read 19.2 us of settling against the 20 us limit, although the ring was within 0.5 % of its final frequency from 8 us on. Single periods scattered by up to 1 % at the deck's trtol of 7, and one 1 us counter gate near 18 us left the 1 % band. At trtol 1 the same run read 6.85 us but took 305 s alone. The counter gate is now 2 us, which reads 7.66 us at tt and 10.83 us at worst (ss_cold, 1 us ramp) on the waveforms of the .ci/run of commit a487b50, at no cost.
 
+### 2.55 A failing logic bench read as not measured
+rtl/tests/run.sh exits non-zero when any test fails. signoff takes a command bench's non-zero exit for a bench that could not run, so with the planted window fault the logic_bench row read "not measured" rather than 20 failures, and a fault that only breaks a run is no catch. The bench now runs as `run.sh --figures`, which exits non-zero only when a test does not compile or does not finish, and the row reads "missed, 20 failures" (signoff sim, logic bench). `make unit` keeps the plain exit status.
+
 ## 3. Open concerns
 
 ### 3.1 Curvature of the frequency
