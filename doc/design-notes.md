@@ -26,6 +26,7 @@ Each decision below gives the figure that settled it, with the bench and corner 
 | ts_trim | Unit array 3 x 17, point-symmetric about the centre slot, in a ring of dummies | Each group's centroid at the centre; trim ratio error 0.006 % worst (ff_hot) | trimratio, extracted |
 | Core | Ring along the bottom, trim mirror and reference above it, regulator over the resistor | 59,625 um2, against about 100,000 um2 with the blocks stacked | core configuration |
 | Trim | G rounded first, O rounded at the colder read, and a trim refused when \|G\| is below 500 | At the 1 ms window (5012 counts at 25 C, G = -4369) T is exact at the colder read to 2^-17 C, and the rounding of G moves it by at most 0.011 C 100 C away (0.0015 C worst from -40 to 125 C on a linear part of 5000 counts), against 0.067 C for one count. \|G\| of 500 holds that to 0.1 C, for windows up to about 6.5 ms at 5 MHz and 0.4 %/C. With 32-bit words and a 20-bit count, \|G N + O\| stays below 2^52, so a 64-bit product never overflows | trim/tests/words.test, synthetic reads |
+| ts_testmode | Planted logic fault: a window one clk_ref cycle long, not a synchroniser fault | With the count enable taken from the first stage of the window synchroniser, or with that synchroniser cut to one stage, the logic bench read 37 passed and 0 failed, because both ends of the window move by the same ring edge and a zero-delay simulation has no metastability. The 17-cycle window failed 20 of the 37 checks with the bench's own seeds, and every count case above twice the tester clock with seeds 11 to 20 | logic bench, Icarus, RTL with the model at tt |
 
 ## 2. Design failures
 
@@ -191,6 +192,9 @@ A track pitch of 0.6 um would have shortened every climb across the ring's chann
 
 ### 2.54 Start-up settling read the time-step jitter
 In the .ci/run of commit a487b50, with the drawn ring, the start-up bench at tt and a 1 us ramp read 19.2 us of settling against the 20 us limit, although the ring was within 0.5 % of its final frequency from 8 us on. Single periods scattered by up to 1 % at the deck's trtol of 7, and one 1 us counter gate near 18 us left the 1 % band. At trtol 1 the same run read 6.85 us but took 305 s alone. The counter gate is now 2 us, which reads 7.66 us at tt and 10.83 us at worst (ss_cold, 1 us ramp) on the waveforms of the .ci/run of commit a487b50, at no cost.
+
+### 2.55 A failing logic bench read as not measured
+rtl/tests/run.sh exits non-zero when any test fails. signoff takes a command bench's non-zero exit for a bench that could not run, so with the planted window fault the logic_bench row read "not measured" rather than 20 failures, and a fault that only breaks a run is no catch. The bench now runs as `run.sh --figures`, which exits non-zero only when a test does not compile or does not finish, and the row reads "missed, 20 failures" (signoff sim, logic bench). `make unit` keeps the plain exit status.
 
 ## 3. Open concerns
 
