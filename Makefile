@@ -122,8 +122,8 @@ MODEL_CORNER := $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),
 
 model: netlist layout
 	@rm -rf $(BUILD)/model
-	signoff sim signoff/yuctsense.toml model --corner $(MODEL_CORNER) --out $(BUILD)/model
-	@grep -E '^[a-z0-9_]+ = ' $(BUILD)/model/spec/model/$(MODEL_CORNER)/command.log
+	@status=0; signoff sim signoff/yuctsense.toml model --corner $(MODEL_CORNER) --out $(BUILD)/model || status=$$?; \
+	grep -E '^[a-z0-9_]+ = ' $(BUILD)/model/spec/model/$(MODEL_CORNER)/command.log || status=1; exit $$status
 
 # ---------------------------------------------------------------- parts not built yet
 flow:

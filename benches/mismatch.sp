@@ -63,7 +63,12 @@ alter @e.xdrive.ebit1[gain] = $&bit1
 alter @e.xdrive.ebit2[gain] = $&bit2
 alter @e.xdrive.ebit3[gain] = $&bit3
 alter @e.xdrive.ebit4[gain] = $&bit4
-print bit4 bit3 bit2 bit1 bit0
+let gain0 = @e.xdrive.ebit0[gain]
+let gain1 = @e.xdrive.ebit1[gain]
+let gain2 = @e.xdrive.ebit2[gain]
+let gain3 = @e.xdrive.ebit3[gain]
+let gain4 = @e.xdrive.ebit4[gain]
+print gain4 gain3 gain2 gain1 gain0
 foreach temperature -40 25 85 125
   option temp=$temperature
   tran 0.5n 1.8u 0 2n

@@ -23,14 +23,24 @@ proc scalar {name} {
 }
 
 # ---------------------------------------------------------------- reference
+# VGS and R are fitted at the ring's four temperatures, the trim points and
+# the ends of the range. Over all six the quadratic VGS term missed by up to
+# 0.13 %, 0.36 % at 125 C against the line through 25 and 85 C, which the
+# trim reads as 1.3 C at ss_cold. The miss at -10 and 55 C is printed.
 run_deck modelref modelref
-set dts [lmap temperature $temperatures {expr {$temperature - 25.0}}]
-set vgsValues [lmap temperature $temperatures {scalar vgs_$temperature}]
-set resValues [lmap temperature $temperatures {scalar res_$temperature}]
+set dts [lmap temperature $ringPoints {expr {$temperature - 25.0}}]
+set vgsValues [lmap temperature $ringPoints {scalar vgs_$temperature}]
+set resValues [lmap temperature $ringPoints {scalar res_$temperature}]
 lassign [fit::quadratic $dts $vgsValues] v0 v1 v2
 lassign [fit::quadratic $dts $resValues] r0 r1 r2
 set r1 [expr {$r1 / $r0}]
 set r2 [expr {$r2 / $r0}]
+set worst 0.0
+foreach temperature $temperatures {
+    set dt [expr {$temperature - 25.0}]
+    set worst [expr {max($worst, abs(($v0 + $v1 * $dt + $v2 * $dt * $dt) / [scalar vgs_$temperature] - 1))}]
+}
+measure::figure vgs_residual_pct [expr {100 * $worst}]
 
 proc iref {dt} {
     global v0 v1 v2 r0 r1 r2
@@ -38,8 +48,15 @@ proc iref {dt} {
 }
 
 # ---------------------------------------------------------------- trim mirror
-run_deck modeltrim modeltrim
 set codes {0 5 10 15 20 26 31}
+set lines {}
+foreach code $codes {
+    for {set bit 0} {$bit < 5} {incr bit} {
+        append lines "alter @e.xdrive.ebit$bit\[gain\] = [expr {($code >> $bit) & 1}]\n"
+    }
+    append lines "op\nwrdata code${code}_25.txt i(vsink)\ndestroy all\n"
+}
+run_deck modeltrim modeltrim [list {^\* codes$} [string trimright $lines]]
 set sum 0.0
 set squares 0.0
 foreach code $codes {
@@ -61,7 +78,8 @@ foreach code $codes {
 }
 measure::figure km_code_residual_pct [expr {100 * $worst}]
 set worst 0.0
-foreach temperature $temperatures dt $dts {
+foreach temperature $temperatures {
+    set dt [expr {$temperature - 25.0}]
     set worst [expr {max($worst, abs([scalar code10_$temperature] / [iring $dt 10] - 1))}]
 }
 measure::figure km_temperature_residual_pct [expr {100 * $worst}]
@@ -220,9 +238,9 @@ measure::figure trim_error_0_70_c $worstMiddle
 # The whole macro is read at code 10 and 25 C, and then at the code that
 # the trim procedure picks. The code read only has to land within a code,
 # so it stops at 1.8 us. The frequencies become production counts.
-set log [run_deck modelreads read10 {{tran 0\.5n 2\.8u} {tran 0.5n 1.8u}}]
+set log [run_deck modelreads read10 {{tran 0\.5n 2\.8u} {tran 0.5n 1.8u} {wrdata fout_} {wrdata read10_}}]
 check_operating_point $log
-lassign [waveform fout_25.txt] times values
+lassign [waveform read10_25.txt] times values
 set fread [measure::frequency $times $values [expr {$vdd / 2.0}] 0.8e-6 1.8e-6]
 set macroCode [trim::frequency_code $fread $nominal]
 measure::figure read_mhz [expr {$fread / 1e6}]

@@ -23,25 +23,12 @@ xtrim  vdd 0 vbp vbc code0 code1 code2 code3 code4 out ts_trim
 vsink  out 0 0.6
 
 * The code goes to the drivers' gains, since a second ts_trim costs far more
-* to parse than an operating point (7 copies took 65 s, one took 3 s).
+* to parse than an operating point (7 copies took 65 s, one took 3 s). The
+* bench writes a run a code below: the five gains, an operating point at
+* 25 C and its output.
 .control
 option temp=25
-foreach code 0 5 10 15 20 26 31
-  let value = $code
-  let bit0 = value - 2 * floor(value / 2)
-  let bit1 = floor(value / 2) - 2 * floor(value / 4)
-  let bit2 = floor(value / 4) - 2 * floor(value / 8)
-  let bit3 = floor(value / 8) - 2 * floor(value / 16)
-  let bit4 = floor(value / 16) - 2 * floor(value / 32)
-  alter @e.xdrive.ebit0[gain] = $&bit0
-  alter @e.xdrive.ebit1[gain] = $&bit1
-  alter @e.xdrive.ebit2[gain] = $&bit2
-  alter @e.xdrive.ebit3[gain] = $&bit3
-  alter @e.xdrive.ebit4[gain] = $&bit4
-  op
-  wrdata code{$code}_25.txt i(vsink)
-  destroy all
-end
+* codes
 
 alter @e.xdrive.ebit0[gain] = 0
 alter @e.xdrive.ebit1[gain] = 1

@@ -58,15 +58,19 @@ and DR10 to DR14 from a review of the plan's sections that DR9 changed.
      - serious
      - clk_ref at most 4 MHz, a timeout that shifts out all ones, and a
        saturating count.
-     - Icarus cases for a stopped ring, a ring slower than the window and a
-       saturated count; bench testmode (row count).
+     - Logic bench cases for a stopped ring, a ring slower than the window
+       and a saturated count, with fring taken from the real-number model
+       (rtl/tests/tb_dr4.sv, row logic_bench); bench testmode (row count).
+       The planted fault window_one_long is caught by the same bench.
    * - DR5
      - Every fout edge clocked the counter, adding about 3.4 uA while a bench
        of the analog part alone read 8.1 uA.
      - serious
      - A clock gate on fring, closed unless a measurement runs.
-     - Bench current (row idle_current, fout on the kit's clock gate); an
-       Icarus case that counts no gated clock edge with test_en low.
+     - Bench current (row idle_current, fout loaded by the routed
+       gate-level ts_testmode with test_en low); the logic bench case
+       that counts no gated clock edge with test_en low
+       (rtl/tests/tb_idle.sv).
    * - DR6
      - Whole-macro points each started from zero state, 2.7 to 5.5 CPU hours
        in all.
@@ -87,7 +91,8 @@ and DR10 to DR14 from a review of the plan's sections that DR9 changed.
      - minor
      - The curvature is written b = beta - alpha r1 + r1^2 - r2 plus the
        ring's terms.
-     - The model bench, not built yet.
+     - The model bench, which prints the reference's r1 and r2 and the
+       ring's temperature terms beside the trim error (make model).
    * - DR9
      - The first circuit's ring ran as a/iring + b with b = 32.6 ns at tt,
        47.0 ns at ss_cold and 30.9 ns at ff_hot against a 200 ns period.
@@ -147,7 +152,10 @@ and DR10 to DR14 from a review of the plan's sections that DR9 changed.
      - b gets a quadratic term, and a and b are fitted by least squares over
        at least three currents, one of them the macro's own code-10 current.
        The fit fails above a worst residual of 0.2 C.
-     - The model bench, not built yet (listed in signoff/pending).
+     - The model bench, with a, b and their terms fitted over codes 4, 10
+       and 17 at -40, 25, 85 and 125 C (row model_fit_residual, at most
+       0.2 C, unmet and on the pending list), and the row
+       model_agreement.
    * - R2-1
      - A threshold offset in a weak-inversion mirror scales the current by
        exp(dV / (n kT/q)), which moves as 1/T. A 1 mV offset gives curvature
@@ -173,3 +181,62 @@ The row mismatch_trim_error of the project's configuration runs each of the
 at 25 and 85 C, and holds its error at -40 and 125 C to 2.5 C. The row is on
 the pending list with its figure, because the macro's own curvature exceeds
 the budget before mismatch is added (design notes, section 3).
+
+3. Reviews of the circuits
+==========================
+
+The netlists and waveforms were read again at each landing. The findings
+below are those of the reviews of the first circuit and of the drawn core,
+with what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Finding
+     - Case
+     - Fix and cover
+   * - C1
+     - A bench wrote a 129 KB waveform into the project's root.
+     - Every bench writes into its run folder.
+   * - C2
+     - A study deck took the kit from a fixed path.
+     - It takes the kit from PDK_ROOT.
+   * - C3
+     - Three leaf schematics were typed out by scripts.
+     - The .sch files are the sources, edited as schematics.
+   * - C4
+     - regloop's step margin read the ring's leftover ripple, not the loop.
+     - Alternating small vref steps averaged in phase, with the ripple
+       printed beside the overshoot (bench regloop; planted fault
+       ldo_cc_shorted still caught).
+   * - C5
+     - No deck noticed an operating point that needed a fallback.
+     - Whole-macro decks carry .nodeset values, and every post script fails
+       on source stepping or a transient operating point.
+   * - C6
+     - Each command bench wrote its own deck runner.
+     - One runner, run_deck, in benches/post/lib.tcl.
+   * - C7
+     - Every whole-macro read began before the regulator had settled. vreg
+       dips about 50 mV once the ring starts and recovers with a time
+       constant of about 0.5 us, so a read from 0.8 us ran 0.5 % fast at
+       125 C.
+     - The model bench reads from 1.8 to 2.8 us. The mismatch bench keeps
+       its 0.8 to 1.8 us window for CPU, and its bias is recorded (design
+       notes, design failure 2.49).
+   * - C8
+     - The mismatch bench set the picked code by alter with nothing to show
+       that it took, so a failed alter would have read at code 10 unnoticed.
+     - The deck prints the drivers' gains after the alter, and the post
+       script fails unless they give the picked code.
+   * - C9
+     - The mismatch deck decodes the picked code into bits a second time,
+       beside the parameters of the drivers in benches/lib/drive.sp.
+     - Kept, because the code is picked inside the deck's control block,
+       where no subcircuit parameter can be set without a second netlist
+       parse (7 s a sample). The model bench sets its codes from Tcl.
+   * - C10
+     - The CPU time of a whole run straddled the 200 CPU-minute budget from
+       run to run.
+     - Recorded in the design notes, section 5.1, and on the pending list.

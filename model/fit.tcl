@@ -109,7 +109,9 @@ proc fit::quadratic {xs ys} {
 }
 
 # The ring's period a (1 + g1 dT + g2 dT^2) / I + b (1 + h1 dT + h2 dT^2)
-# over points {dT current period}, returned as {a g1 g2 b h1 h2}.
+# over points {dT current period}, returned as {a g1 g2 b h1 h2}. Each point
+# is weighted by its own period, so that the fit holds the relative error,
+# which is what a temperature reading sees.
 proc fit::ring {points} {
     set rows {}
     set ys {}
@@ -118,10 +120,13 @@ proc fit::ring {points} {
         if {$current <= 0} {
             error "fit: a ring current of $current"
         }
+        if {$period <= 0} {
+            error "fit: a ring period of $period"
+        }
         set share [expr {1.0 / $current}]
-        lappend rows [list $share [expr {$share * $dt}] [expr {$share * $dt * $dt}] \
-                           1.0 $dt [expr {$dt * $dt}]]
-        lappend ys $period
+        lappend rows [lmap value [list $share [expr {$share * $dt}] [expr {$share * $dt * $dt}] \
+                                       1.0 $dt [expr {$dt * $dt}]] {expr {$value / $period}}]
+        lappend ys 1.0
     }
     lassign [least_squares $rows $ys] a0 a1 a2 b0 b1 b2
     if {$a0 <= 0 || $b0 == 0} {

@@ -85,6 +85,10 @@ test ring-current {a ring with no current fails} -body {
     fit::ring [lreplace [ring_points {2.0e-13 0 0 1.3e-8 0 0}] 0 0 {0 0 1e-7}]
 } -returnCodes error -match glob -result {*ring current of 0*}
 
+test ring-period {a ring with no period fails} -body {
+    fit::ring [lreplace [ring_points {2.0e-13 0 0 1.3e-8 0 0}] 0 0 {0 1e-6 0}]
+} -returnCodes error -match glob -result {*ring period of 0*}
+
 test ring-one-current {one current a temperature can't split a from b} -body {
     set points {}
     foreach dt {-65 0 60 100} {

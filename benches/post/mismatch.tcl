@@ -19,6 +19,15 @@ if {$code < 0 || $code > 31} {
 }
 measure::figure code [expr {int($code)}]
 
+# The drivers' gains, read back after the alter, must give the picked code.
+set applied 0
+foreach bit {0 1 2 3 4} {
+    set applied [expr {$applied + (int([logged_value $log gain$bit]) << $bit)}]
+}
+if {$applied != int($code)} {
+    error "mismatch: the reads ran at code $applied, not at the picked code [expr {int($code)}]"
+}
+
 # ---------------------------------------------------------------- reads and trim
 set level [expr {[setting VDD] / 2.0}]
 foreach temperature {-40 25 85 125} frequency [sweep fout {-40 25 85 125} $level 0.8e-6 1.8e-6] {

@@ -90,6 +90,7 @@ The project needs the machine's EDA tools on PATH: ngspice 45 with XSPICE and vl
 | `make tb CORNER=tt VDD=1.8 TEMP=27` | The whole macro at one condition in ngspice, printing its frequency |
 | `make testmode CORNER=ff` | The whole macro with ts_testmode in d_cosim through Verilator |
 | `make unit` | tcltest cases of the measurements, the code search and the trim words, and the Icarus tests of ts_testmode |
+| `make model CORNER=tt` | The model bench at one sign-off corner (tt, ss_cold or ff_hot): fits the real-number model to the block benches, trims it and compares it with the whole macro, then prints the coefficients beside the trim error |
 | `make trim READS="read25.txt read85.txt"` | The trim words G and O of a part from its two test-mode reads, failing on a bad read |
 | `signoff sim signoff/yuctsense.toml BENCH --corner tt` | One bench at one corner while designing |
 | `make corners` | ringdrift, refop, regloop and mismatch (with no samples) at the four crossing corners of signoff/crossings/, outside CI, with the table in build/corners/table.md |
@@ -125,7 +126,8 @@ The folders are listed in the following table.
 | spice/ | yuctsense.spice, the top level |
 | benches/ | ngspice decks, their post scripts and the measurement library |
 | rtl/ | ts_testmode.sv, its clock gate and its Icarus tests |
+| model/ | yuctsense.sv, the real-number model, its read testbench reads.sv, and fit.tcl, the least-squares fits of its coefficients |
 | trim/ | the frequency code search and the trim words in Tcl, with their tcltest cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest cases of the measurements, with their inputs and the trim's reads in tests/cases/ |
-| doc/ | design review, design notes, the layout plot and its script in doc/plots/ |
+| doc/ | datasheet, design review, design notes, the datasheet's plots and their scripts in doc/plots/, and tables.tcl, which writes the datasheet's tables from a sign-off run |

@@ -27,6 +27,11 @@ Each decision below gives the figure that settled it, with the bench and corner 
 | Core | Ring along the bottom, trim mirror and reference above it, regulator over the resistor | 59,625 um2, against about 100,000 um2 with the blocks stacked | core configuration |
 | Trim | G rounded first, O rounded at the colder read, and a trim refused when \|G\| is below 500 | At the 1 ms window (5012 counts at 25 C, G = -4369) T is exact at the colder read to 2^-17 C, and the rounding of G moves it by at most 0.011 C 100 C away (0.0015 C worst from -40 to 125 C on a linear part of 5000 counts), against 0.067 C for one count. \|G\| of 500 holds that to 0.1 C, for windows up to about 6.5 ms at 5 MHz and 0.4 %/C. With 32-bit words and a 20-bit count, \|G N + O\| stays below 2^52, so a 64-bit product never overflows | trim/tests/words.test, synthetic reads |
 | ts_testmode | Planted logic fault: a window one clk_ref cycle long, not a synchroniser fault | With the count enable taken from the first stage of the window synchroniser, or with that synchroniser cut to one stage, the logic bench read 37 passed and 0 failed, because both ends of the window move by the same ring edge and a zero-delay simulation has no metastability. The 17-cycle window failed 20 of the 37 checks with the bench's own seeds, and every count case above twice the tester clock with seeds 11 to 20 | logic bench, Icarus, RTL with the model at tt |
+| Model | Ring fitted at codes 4, 10 and 17 of the model's own code-10 current, at -40, 25, 85 and 125 C | Worst period error 0.87 C at tt in degrees of the model's slope, against 1.44 C at codes 0, 10 and 31; the trim picks codes 9 to 15 over the corners and 10 to 13 over 30 samples, and the period bends 0.3 % away from a line in 1 / iring between codes 0 and 31 | model bench, tt, extracted leaves; mismatch bench of the bef0aaa run |
+| Model | Ring runs of 2 us read from 1.0 us | The period settles to 0.01 % within 1 us of the kick (periods from 108.30 to 108.81 ns at -40 C and code 17) | model bench's ring deck, tt, extracted ring |
+| Model | Whole-macro reads of the model bench from 1.8 to 2.8 us | vreg fell to 1.150 V 0.3 us after the kick and recovered through 1.184 V at 1 us to 1.196 V at 2 us, and the period rose from 271.1 to 276.6 ns with it, so a read from 0.8 us ran 0.5 % fast | scratch run of the bench's deck to 3 us, ss_cold, 125 C, code 15 |
+| Model | One ts_trim in the mirror deck, its code set by alter | Seven copies of the extracted ts_trim took 65 s to parse, one took 3 s, and the whole deck runs in 9 s | scratch, tt |
+| Model | Reference resistor read from twelve segments of res_high_po held at the reference's VGS | The reference's own current is VGS / R by construction, since M2's current is all that flows in R; the trim output over VGS / R moves by 0.01 % from -40 to 85 C and 0.1 % at 125 C | model bench, tt, extracted leaves |
 
 ## 2. Design failures
 
@@ -195,6 +200,18 @@ In the .ci/run of commit a487b50, with the drawn ring, the start-up bench at tt 
 
 ### 2.55 A failing logic bench read as not measured
 rtl/tests/run.sh exits non-zero when any test fails. signoff takes a command bench's non-zero exit for a bench that could not run, so with the planted window fault the logic_bench row read "not measured" rather than 20 failures, and a fault that only breaks a run is no catch. The bench now runs as `run.sh --figures`, which exits non-zero only when a test does not compile or does not finish, and the row reads "missed, 20 failures" (signoff sim, logic bench). `make unit` keeps the plain exit status.
+
+### 2.56 Too few ring edges at code 0 and 125 C
+The model bench's first ring window, 0.6 to 1.6 us with two periods asked for, held only one period at code 0 and 125 C, where the ring runs at 2.15 MHz, and the bench stopped. The ring runs to 2 us and is read from 1.0 us, where one whole period is enough.
+
+### 2.57 Integer division in the linear solver
+fit::solve divided the integer entries of a system typed as integers with Tcl's integer division and returned {2 3 -3} for a system whose answer is {2 3 -1}. The fits of the bench were not affected, since their entries are reals, but its tests caught it. The solver now converts every entry to a real first.
+
+### 2.58 One file name for two reads
+The model bench's code-10 read and its read at the picked code both wrote fout_25.txt. The bench read the first file before the second run wrote it, but a rerun of its fit from the files read the wrong one. The code-10 read now writes read10_25.txt.
+
+### 2.59 The model missed the transistors at ss_cold
+At ss_cold the model trimmed at 25 and 85 C read 17.54 C off at -40 C where the whole macro read 16.24 C, an agreement of 1.30 C against the specification's 1.0 C (model bench). The quadratic VGS term leaves up to 0.13 % of current between its fit temperatures, and the ring term a / iring + b up to 0.3 % of period, and ss_cold has only about 0.2 %/C of slope at -40 C. The attempts are in section 4.
 
 ## 3. Open concerns
 
