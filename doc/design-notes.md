@@ -286,6 +286,14 @@ Each attempt on a row that is still unmet is recorded here, with its figure.
 | ring_drift | 3 | First ring against the steered ring (section 3.1) | The first ring met it with 0.022 %/C but read 18.6 C of trimmed error at ss_cold, so the steered ring was kept with 0.0328 %/C at ff_hot; unmet |
 | ring_drift | 4 | Seven resizings of the steered ring (the row above for trimmed_error_nominal) | 0.039 %/C at tt in the best for trimmed error; unmet |
 | ring_drift | 5 | Bench at trtol 1 (design failure 2.50), then the drawn ring with shorter wiring and no node MIM | 0.0334 %/C on the schematic ring, 0.0310 %/C on the drawn ring at ff_hot (0.0263 at tt); unmet |
+| model_fit_residual | 1 | Ring fitted at codes 0, 10 and 31 | 1.44 C at tt; unmet |
+| model_fit_residual | 2 | Ring fitted at codes 4, 10 and 17, which bound the codes that the trim picks | 0.87 C at tt, 1.27 C at ss_cold, 0.59 C at ff_hot; the period bends 0.07 % away from a line in 1 / iring within those codes at every temperature, and b is not quadratic in temperature; unmet |
+| model_fit_residual | 3 | Fit on the relative error of each period | 0.87, 1.29 and 0.61 C; unmet |
+| model_agreement | 1 | Model as planned, ring at codes 4, 10 and 17, whole macro read from 0.8 to 1.8 us | 0.53 C at tt, 1.29 C at ss_cold, 0.88 C at ff_hot; unmet |
+| model_agreement | 2 | Whole macro read from 1.8 to 2.8 us, after the regulator has settled | 0.53, 1.30 and 0.84 C; unmet |
+| model_agreement | 3 | Ring fit on the relative error of each period | 0.62, 1.001 and 0.70 C; unmet by 0.001 C |
+| model_agreement | 4 | Reference fitted at the ring's four temperatures, -40, 25, 85 and 125 C, rather than six | AGREEMENT4 |
+| trim_error | - | The model follows the whole macro, so its trimmed error is the macro's own curvature, and the attempts on the circuit are those on trimmed_error_nominal above | 5.40 C at tt, 17.09 C at ss_cold, 3.87 C at ff_hot (model bench, attempt 3 of model_agreement); unmet |
 
 ## 5. Bench times
 
