@@ -109,6 +109,15 @@ pex: netlist layout
 	done; \
 	for cell in $(CORE); do signoff extract signoff/core.toml $$cell || status=1; done; exit $$status
 
+# ---------------------------------------------------------------- digital flow
+# ts_testmode through ORFS in build/flow, then its routed netlist as the
+# committed SPICE that the current bench loads fout with.
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/ts_testmode/base
+
+flow:
+	tclsh benches/flow.tcl $(BUILD)/flow
+	tclsh flow/gatelevel.tcl $(FLOW_RESULTS)/6_final.cdl flow/ts_testmode.spice
+
 # ---------------------------------------------------------------- parts not built yet
-model flow trim:
+model trim:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
