@@ -3,6 +3,7 @@
 
 .include lib/drive.sp
 .include ../spice/yuctsense.spice
+.include ../flow/ts_testmode.spice
 .include lib/nodeset.sp
 
 * ---------------------------------------------------------------- supplies and drivers
@@ -10,11 +11,21 @@ vsupply vdd     0 {vdd}
 vrefsrc vrefsrc 0 {vref}
 xdrive  vdd vrefsrc vref code0 code1 code2 code3 code4 ts_drive code=10
 
-* ---------------------------------------------------------------- macro and idle clock gate
-xdut  vdd 0 vref code0 code1 code2 code3 code4 fout yuctsense
-xload vdd fout ts_load
+* ---------------------------------------------------------------- macro and idle logic
+* The routed test-mode logic is reset for its first 0.5 us, because the
+* operating point can leave its registers in any state, and then idles with
+* test_en and clk_ref low, so only the ring gate's clock pin follows fout.
+* cwire is the rest of the 50 fF that fout may carry, for its wiring.
+xdut   vdd 0 vref code0 code1 code2 code3 code4 fout yuctsense
+vreset rst_n 0 pwl(0 0 0.5u 0 0.52u {vdd})
+xlogic 0 fout rst_n tdo 0 0 vdd ts_testmode
+cwire  fout 0 45f
 
 .ic v(xdut.xring.node0)=0
+
+* KLU, because with the logic's 3000 transistors the default solver spent a
+* quarter of the run factoring.
+.option klu
 
 * The average is taken over 20 whole periods, because the operating point
 * alone can leave the ring and the latches in a false state.
