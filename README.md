@@ -60,7 +60,7 @@ The figures below come from `.ci/run` on a clean clone of commit c4222cd, and th
 | trimmed_error_nominal | at most 2.5 | 16.30 | C | ss_cold, -40 C (4.93 at tt, 4.68 at ff_hot) | extracted leaves | missed, pending |
 | mismatch_trim_error | at most 2.5 | 7.11 | C | tt, worst of 30 samples | extracted leaves | missed, pending |
 | trim_error, trim_error_0_70, model_agreement | | | C | | model | not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | flow | not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0, at least 0, at most 0 | 14.06, 0.20, 0 | ns, ns, violations | slow and fast | routed ts_testmode | met in the flow bench alone, not in that run |
 
 The start-up bench reads the frequency through a 2 us counter gate, because single periods scatter by up to 1 % with the time step, and a 1 us gate read 19.21 us at tt in the run of commit a487b50 (design notes, design failure 2.54).
 
@@ -106,6 +106,7 @@ The folders are listed in the following table.
 | spice/ | yuctsense.spice, the top level |
 | benches/ | ngspice decks, their post scripts and the measurement library |
 | rtl/ | ts_testmode.sv, its clock gate and its Icarus tests |
+| flow/ | the ORFS settings, SDC and script of ts_testmode, and its routed netlist as SPICE |
 | trim/ | the frequency code search in Tcl, with its tcltest cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest cases of the measurements, with their inputs in tests/cases/ |

@@ -191,6 +191,12 @@ A track pitch of 0.6 um would have shortened every climb across the ring's chann
 ### 2.54 Start-up settling read the time-step jitter
 In the .ci/run of commit a487b50, with the drawn ring, the start-up bench at tt and a 1 us ramp read 19.2 us of settling against the 20 us limit, although the ring was within 0.5 % of its final frequency from 8 us on. Single periods scattered by up to 1 % at the deck's trtol of 7, and one 1 us counter gate near 18 us left the 1 % band. At trtol 1 the same run read 6.85 us but took 305 s alone. The counter gate is now 2 us, which reads 7.66 us at tt and 10.83 us at worst (ss_cold, 1 us ramp) on the waveforms of the .ci/run of commit a487b50, at no cost.
 
+### 2.55 Placement after the clock tree on a small core
+The first floorplan had a core of 49 x 49 um. Synthesis gave 2111 um2 of cells, 88 % of it, and the detailed placer could not legalise five registers after the tree was built (DPL-0036 in the CTS step of make flow). The core is now 79.12 x 78.88 um, where the routed cells take 42 %.
+
+### 2.56 The current bench with the routed logic
+With the routed netlist of ts_testmode (185 cells, about 3000 transistors) beside the macro, the current bench ran past its 6 minutes at tt. A 1 us scratch run of the same deck took 204 s of analysis against 15 s without the logic, with the same 1238 time points: matrix load rose from 10.9 to 118 s and factoring from 2.1 to 51 s. The deck now uses KLU and took 21.5 minutes at tt under sign-off, so the bench is given 45 minutes. It reads 11.42 uA, against 11.43 uA with the clock gate alone, because the idle logic only leaks. The logic is reset for the first 0.5 us, because its registers come out of the operating point in any state.
+
 ## 3. Open concerns
 
 ### 3.1 Curvature of the frequency
@@ -298,3 +304,20 @@ The bench times that the .ci/run of commit fb6db7f printed sum to 11,795 s, 196.
 | 3 | One mismatch bench whose read at code 10 and 25 C is both the sample's untrimmed frequency and its code pick, replacing the separate 1.7 us mismatch read, with KLU and trtol 1 throughout | 166 s a sample alone at tt with the ring from its schematic (mismatch bench, tt, no samples), of which 14 s loads the netlist twice; 219.6 CPU-minutes for the whole .ci/run of a487b50 with every leaf extracted, and 201.3 for that of c4222cd once ringchar ran only in the ring's own configuration |
 | 4 | The picked code reaches the drivers through the gains of their controlled sources, set by alter, where alterparam and reset had parsed the netlist a second time | One netlist parse a run instead of two, and the same figures to the last digit (mismatch bench, tt, no samples). The .ci/run of 7d97303 still took 221.7 CPU-minutes, because every bench ran about 10 % slower than in the run of c4222cd, so the total moves by about 20 CPU-minutes from run to run on this machine |
 
+## 6. Test-mode logic through the flow
+
+ts_testmode is taken through the stock ORFS flow on sky130hd by `make flow`, which runs flow/run.sh with flow/config.mk and flow/ts_testmode.sdc in build/flow. The flow bench runs the same script in its own folder. Synthesis reads flow/ts_clkgate.v in place of rtl/ts_clkgate.sv, so that both clock gates are the kit's sky130_fd_sc_hd__dlclkp_1 while Icarus keeps the behavioural gate. Setup and hold are repaired once after the clock tree, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners together, with a hold margin of 0.1 ns. `make flow` also writes flow/ts_testmode.spice, the routed netlist as kit cells without taps and fill, which the current bench loads fout with.
+
+The run of the flow bench (`signoff sim signoff/yuctsense.toml flow`, one core) gave the figures in the following table.
+
+| Item | Value |
+|---|---|
+| Die | 90 x 90 um |
+| Core | 79.12 x 78.88 um, 29 rows of unithd |
+| Cells | 185: 43 registers, 2 clock gates, 15 clock buffers, 6 repair buffers, 119 others; 77 taps and 575 fill cells besides |
+| Cell area | 2631 um2, 42 % of the core |
+| Worst setup slack | 14.06 ns (slow corner) |
+| Worst hold slack | 0.20 ns (fast corner) |
+| Violations | none (routing, antenna, slew, capacitance and fanout) |
+| Run time | 121 s of ORFS on one core |
+| Idle current of the macro with this netlist | 11.42 uA at tt (current bench, extracted leaves, `signoff sim signoff/yuctsense.toml current --corner tt`) |
