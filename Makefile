@@ -125,6 +125,11 @@ model: netlist layout
 	@status=0; signoff sim signoff/yuctsense.toml model --corner $(MODEL_CORNER) --out $(BUILD)/model || status=$$?; \
 	grep -E '^[a-z0-9_]+ = ' $(BUILD)/model/spec/model/$(MODEL_CORNER)/command.log || status=1; exit $$status
 
-# ---------------------------------------------------------------- parts not built yet
+# ---------------------------------------------------------------- digital flow
+# ts_testmode through ORFS in build/flow, then its routed netlist as the
+# committed SPICE that the current bench loads fout with.
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/ts_testmode/base
+
 flow:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	tclsh benches/flow.tcl $(BUILD)/flow
+	tclsh flow/gatelevel.tcl $(FLOW_RESULTS)/6_final.cdl flow/ts_testmode.spice
