@@ -27,10 +27,12 @@ cwire  fout 0 45f
 * quarter of the run factoring.
 .option klu
 
-* The average is taken over 20 whole periods, because the operating point
-* alone can leave the ring and the latches in a false state.
+* The average is taken over 10 whole periods from 2.5 us, because the
+* operating point alone can leave the ring and the latches in a false state.
+* Ten periods of a settled ring give the same average as twenty, at half the
+* cost of the logic's transistors.
 .control
-tran 0.5n 9u 0 2n
+tran 0.5n 5u 0 2n
 let isupply = -i(vsupply)
 set wr_singlescale
 wrdata supply.txt v(fout) isupply

@@ -295,11 +295,12 @@ Each attempt on a row that is still unmet is recorded here, with its figure.
 | model_fit_residual | 1 | Ring fitted at codes 0, 10 and 31 | 1.44 C at tt; unmet |
 | model_fit_residual | 2 | Ring fitted at codes 4, 10 and 17, which bound the codes that the trim picks | 0.87 C at tt, 1.27 C at ss_cold, 0.59 C at ff_hot; the period bends 0.07 % away from a line in 1 / iring within those codes at every temperature, and b is not quadratic in temperature; unmet |
 | model_fit_residual | 3 | Fit on the relative error of each period | 0.87, 1.29 and 0.61 C; unmet |
+| model_fit_residual | 4 | Reference fitted at the ring's four temperatures (model_agreement, attempt 4), which moves the ring's currents | 0.88, 1.30 and 0.60 C; unmet |
 | model_agreement | 1 | Model as planned, ring at codes 4, 10 and 17, whole macro read from 0.8 to 1.8 us | 0.53 C at tt, 1.29 C at ss_cold, 0.88 C at ff_hot; unmet |
 | model_agreement | 2 | Whole macro read from 1.8 to 2.8 us, after the regulator has settled | 0.53, 1.30 and 0.84 C; unmet |
 | model_agreement | 3 | Ring fit on the relative error of each period | 0.62, 1.001 and 0.70 C; unmet by 0.001 C |
-| model_agreement | 4 | Reference fitted at the ring's four temperatures, -40, 25, 85 and 125 C, rather than six | AGREEMENT4 |
-| trim_error | - | The model follows the whole macro, so its trimmed error is the macro's own curvature, and the attempts on the circuit are those on trimmed_error_nominal above | 5.40 C at tt, 17.09 C at ss_cold, 3.87 C at ff_hot (model bench, attempt 3 of model_agreement); unmet |
+| model_agreement | 4 | Reference fitted at the ring's four temperatures, -40, 25, 85 and 125 C, rather than six, so that VGS is held at the trim points and the ends of the range, where the two-point trim reads it | 0.66 C at tt, 0.93 C at ss_cold, 0.65 C at ff_hot; met. The model's trimmed error moved by at most 0.08 C, and VGS now misses by up to 0.16 % at -10 and 55 C |
+| trim_error | - | The model follows the whole macro, so its trimmed error is the macro's own curvature, and the attempts on the circuit are those on trimmed_error_nominal above | 5.32 C at tt, 17.08 C at ss_cold, 3.91 C at ff_hot (model bench, attempt 4 of model_agreement); unmet |
 
 ## 5. Bench times
 
