@@ -7,26 +7,26 @@
 // The defaults are the fit of the model bench at tt. dt counts from 25 C.
 module yuctsense_model #(
     // reference, Iref = VGS / R
-    parameter real V0 = 0.3775589,
-    parameter real V1 = -9.201508e-4,
-    parameter real V2 = -1.977027e-7,
-    parameter real R0 = 374990.9,
-    parameter real R1 = 4.964873e-4,
-    parameter real R2 = 1.207083e-6,
+    parameter real V0 = 3.776466e-01,
+    parameter real V1 = -9.220555e-04,
+    parameter real V2 = -1.931087e-07,
+    parameter real R0 = 3.749909e+05,
+    parameter real R1 = 4.964873e-04,
+    parameter real R2 = 1.207083e-06,
 
     // trim mirror
-    parameter real KM = 0.9993957,
+    parameter real KM = 9.991636e-01,
 
     // ring, period = a / iring + b
-    parameter real A  = 2.011378e-13,
-    parameter real G1 = 2.802886e-4,
-    parameter real G2 = -6.473792e-7,
-    parameter real B  = 1.320707e-8,
-    parameter real H1 = -3.603019e-4,
-    parameter real H2 = 2.975917e-5,
+    parameter real A  = 2.017193e-13,
+    parameter real G1 = 2.902682e-04,
+    parameter real G2 = -1.274350e-06,
+    parameter real B  = 1.301514e-08,
+    parameter real H1 = -4.630614e-04,
+    parameter real H2 = 4.333300e-05,
 
     // supply
-    parameter real SV = 5.938868e-4
+    parameter real SV = 5.945285e-04
 ) (
     input  real        temp_c,
     input  real        vdd,
