@@ -88,7 +88,9 @@ proc number {value} {
         return -
     }
     set magnitude [expr {abs($value)}]
-    if {$magnitude >= 1000} {
+    if {$value == round($value) && $magnitude < 1000} {
+        return [expr {round($value)}]
+    } elseif {$magnitude >= 1000} {
         return [format %.0f $value]
     } elseif {$magnitude >= 100} {
         return [format %.1f $value]
@@ -166,7 +168,7 @@ set trimmed [join [list \
     [line "Trimmed error, whole macro" "-40 and 125 C, corner supply" [spread [rows trimmed_error_nominal]] C $leaves] \
     [line "Trimmed error, whole macro" "-40 and 125 C, 30 mismatch samples at tt" \
          [list [tcl::mathfunc::min {*}$samples] - [tcl::mathfunc::max {*}$samples]] C $leaves] \
-    [line "Model against transistors" "-40, 27 and 125 C, same trim" [spread [rows model_agreement]] C "$model and $leaves"] \
+    [line "Model against transistors" "-40, 27 and 125 C, same trim" [spread [rows model_agreement]] C "model against $leaves"] \
     [line "Model ring fit residual" "codes 4, 10 and 17, -40 to 125 C" [spread [rows model_fit_residual]] C $model] \
     ] \n]
 
@@ -179,14 +181,15 @@ set operation [join [list \
     [line "Reference start-up" "1 us ramp" [spread [rows reference_startup " tramp=1e-06"]] us $leaves] \
     [line "Regulator phase margin" "ring as load" [spread [rows regulator_phase_margin]] deg $leaves] \
     [line "Count error" "10 us window, against the simulated frequency" [spread [rows count]] counts "$leaves with the RTL"] \
-    [line "Supply current" "logic idle, 1.8 V, 27 C" [list - $idle -] uA "$leaves, tt"] \
+    [line "Supply current" "logic idle, 1.8 V, 27 C" [list - $idle -] uA "$leaves with the routed logic, tt"] \
     ] \n]
 
 # ---------------------------------------------------------------- area
 set areaRows {}
 foreach cell {ts_ref ts_trim ts_ldo ts_ring ts_outbuf} {
     set report [slurp [file join $run $cell report.json]]
-    if {![regexp "\"$cell.area_um2\":\\s*\\{\\s*\"value\":\\s*(\[0-9.eE+-\]+)" $report -> area]} {
+    set pattern [format {"%s\.area_um2":\s*\{\s*"value":\s*([0-9.eE+-]+)} $cell]
+    if {![regexp $pattern $report -> area]} {
         error "tables: the report of $cell holds no area"
     }
     lappend areaRows "| $cell | [format %.0f $area] |"

@@ -44,8 +44,8 @@ def temperature(label):
 plt.figure(figsize=(5.5, 3.6), dpi=110)
 for corner in CORNERS:
     values = figures(os.path.join(run, "spec", "tempco", corner, "post.log"))
-    points = sorted((temperature(name[9:-1]), value) for name, value in values.items()
-                    if re.match(r"^freq_mhz_m?\d+c$", name))
+    points = sorted((temperature(match.group(1)), value) for name, value in values.items()
+                    for match in [re.match(r"^freq_mhz_(m?\d+)c$", name)] if match)
     if len(points) < 2:
         sys.exit(f"curves: the tempco bench at {corner} printed no frequencies")
     plt.plot([p[0] for p in points], [p[1] for p in points], "o-", ms=3,
@@ -65,14 +65,14 @@ for corner in CORNERS:
     path = os.path.join(folder, "trimmed.txt")
     if not os.path.isfile(path):
         sys.exit(f"curves: no model curve {path}")
-    supply = figures(os.path.join(folder, "command.log"))
+    printed = figures(os.path.join(folder, "command.log"))
     rows = [line.split() for line in open(path) if line.strip()]
     vdd = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}[corner]
     points = [(float(t), float(e)) for t, v, e in rows if abs(float(v) - vdd) < 1e-6]
     plt.plot([p[0] for p in points], [p[1] for p in points], "-", color=COLOURS[corner],
              label=f"{corner} model")
-    macro = [(temperature(name[15:-1]), value) for name, value in supply.items()
-             if re.match(r"^macro_error_c_m?\d+c$", name)]
+    macro = [(temperature(match.group(1)), value) for name, value in printed.items()
+             for match in [re.match(r"^macro_error_c_(m?\d+)c$", name)] if match]
     if len(macro) != 3:
         sys.exit(f"curves: the model bench at {corner} printed {len(macro)} transistor errors")
     plt.plot([p[0] for p in macro], [p[1] for p in macro], "s", color=COLOURS[corner],

@@ -39,30 +39,42 @@ The macro's pins are listed in the following table. The analog core is the subci
 
 ## 3. Results
 
-The figures below come from `.ci/run` on a clean clone of commit c4222cd, and the run of 7d97303 repeated every one of them to the last digit, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Every leaf of the macro, the ring included, runs from its extracted layout, with the hand-written top level around them. That run ended in SIGNOFF OPEN for the macro and the ring, with every failure on the pending list, and SIGNOFF PASS for the other blocks and the core. No figure comes from the model, which is not built yet. The worst corner is given for each row.
+The figures below come from `.ci/run` on a clean clone of commit addf525, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Every leaf of the macro runs from its extracted layout, with the hand-written top level around them, and the model rows come from the real-number model fitted at each corner to block benches on those leaves. The run ended in SIGNOFF OPEN for the macro and the ring, with every failure on the pending list, and SIGNOFF PASS for the other blocks and the core, and all four planted faults were caught. The worst corner is given for each row. The datasheet, doc/datasheet.md, gives the characteristics over the corners from the same run, with their plots.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
+| trim_error | at most 2.5 | 17.08 | C | ss_cold (5.32 at tt, 3.91 at ff_hot) | model | missed, pending |
+| trim_error_0_70 (stretch) | at most 1 | 4.00 | C | ss_cold (0.98 at tt, 1.30 at ff_hot) | model | missed |
+| model_agreement | at most 1 | 0.933 | C | ss_cold (0.664 at tt) | model against extracted leaves | met |
 | frequency_typical | 4.5 to 5.5 | 4.669 | MHz | tt | extracted leaves | met |
 | frequency_code | at most 3 | 0.762 | % | ff_hot, 25 C | extracted leaves | met |
 | slope | at least 0.1 | 0.146 | %/C | ss_cold | extracted leaves | met |
 | supply_error | at most 3 | 0.668 | C | tt | extracted leaves | met |
 | settle | at most 20 | 10.83 | us | ss_cold, 1 us ramp | extracted leaves | met |
 | count | at most 1 | 0.505 | counts | ff_hot | extracted leaves with the RTL | met |
-| idle_current | at most 12 | 11.43 | uA | tt | extracted leaves | met |
+| idle_current | at most 12 | 11.42 | uA | tt | extracted leaves with the routed logic | met |
 | regulator_phase_margin | at least 45 | 52.3 | deg | ss_cold | extracted leaves | met |
 | reference_startup | at most 20 | 8.52 | us | ss_cold, 1 us ramp | extracted leaves | met |
-| logic_bench, logic_reset | at most 0 | 0 | | Icarus | RTL | met |
+| logic_bench, logic_reset | at most 0 | 0, 0 | failures, outputs | Icarus | RTL around the model | met |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0, at least 0, at most 0 | 14.06, 0.20, 0 | ns, ns, violations | slow and fast | routed ts_testmode | met |
 | frequency_sigma (stretch) | at most 0.03 | 0.0247 | sigma/mean | tt, 30 samples | extracted leaves | met |
 | ring_drift | at most 0.03 | 0.0310 | %/C | ff_hot (0.0263 at tt) | extracted ring | missed, pending |
 | ref_y_headroom | at least 0.3 | 0.598 | V | ss_cold | extracted | met |
 | ref_z_minus_x | at least 0.1 | 0.146 | V | ss_cold | extracted | met |
+| model_fit_residual | at most 0.2 | 1.30 | C | ss_cold (0.88 at tt) | model | missed, pending |
 | trimmed_error_nominal | at most 2.5 | 16.30 | C | ss_cold, -40 C (4.93 at tt, 4.68 at ff_hot) | extracted leaves | missed, pending |
 | mismatch_trim_error | at most 2.5 | 7.11 | C | tt, worst of 30 samples | extracted leaves | missed, pending |
-| trim_error, trim_error_0_70, model_agreement | | | C | | model | not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0, at least 0, at most 0 | 14.06, 0.20, 0 | ns, ns, violations | slow and fast | routed ts_testmode | met in the flow bench alone, not in that run |
 
-The start-up bench reads the frequency through a 2 us counter gate, because single periods scatter by up to 1 % with the time step, and a 1 us gate read 19.21 us at tt in the run of commit a487b50 (design notes, design failure 2.54).
+signoff's own table marks the macro's figures "on the schematic", although each leaf ran from its extracted layout, as the run folders' netlists show. The view column above, and the datasheet's tables, are read from those netlists. The start-up bench reads the frequency through a 2 us counter gate, because single periods scatter by up to 1 % with the time step, and a 1 us gate read 19.21 us at tt in the run of commit a487b50 (design notes, design failure 2.54).
+
+The planted faults and the rows that caught them in the same run are listed in the following table.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| ldo_cc_shorted | ts_ldo's Miller capacitor on vreg instead of the pass gate | regulator_phase_margin |
+| ldo_pair_flavour | ts_ldo's reference-side input drawn as a standard-threshold nfet | model_agreement |
+| window_one_long | the window of ts_testmode one clk_ref cycle long | logic_bench |
+| trim_vbp_via | the via2 from the trim mirror's vbp gate buses to their trunk left out of the layout | LVS of ts_trim |
 
 Each drawn block has a configuration of its own, with DRC, LVS and one row on the extracted block, in the same run. They are listed in the following table.
 

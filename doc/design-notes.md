@@ -32,6 +32,7 @@ Each decision below gives the figure that settled it, with the bench and corner 
 | Model | Whole-macro reads of the model bench from 1.8 to 2.8 us | vreg fell to 1.150 V 0.3 us after the kick and recovered through 1.184 V at 1 us to 1.196 V at 2 us, and the period rose from 271.1 to 276.6 ns with it, so a read from 0.8 us ran 0.5 % fast | scratch run of the bench's deck to 3 us, ss_cold, 125 C, code 15 |
 | Model | One ts_trim in the mirror deck, its code set by alter | Seven copies of the extracted ts_trim took 65 s to parse, one took 3 s, and the whole deck runs in 9 s | scratch, tt |
 | Model | Reference resistor read from twelve segments of res_high_po held at the reference's VGS | The reference's own current is VGS / R by construction, since M2's current is all that flows in R; the trim output over VGS / R moves by 0.01 % from -40 to 85 C and 0.1 % at 125 C | model bench, tt, extracted leaves |
+| Benches | Current bench averaged over ten ring periods from 2.5 us, rather than twenty from 3 us | 11.422 uA against 11.42 uA over twenty, in 13.2 minutes alone against about 21.5, since the routed logic adds about 3000 transistors | current, tt, extracted leaves with the routed logic |
 
 ## 2. Design failures
 
@@ -304,23 +305,27 @@ Each attempt on a row that is still unmet is recorded here, with its figure.
 
 ## 5. Bench times
 
-The run of `.ci/run` on a clean clone of commit c4222cd, on 8 cores, took 32.6 minutes and 201.3 CPU-minutes of user time. The macro's configuration took 1440 s of it, after 32 to 770 s for each drawn block's own configuration. The wall time of each bench of the macro's configuration, summed over its runs, is given in the following table (benches/times.tcl). The runs shared the machine eight at a time.
+The run of `.ci/run` on a clean clone of commit addf525, on 8 cores, took 60.0 minutes and 317.3 CPU-minutes of user time, against 32.6 minutes and 201.3 CPU-minutes for commit c4222cd before the model, the flow, the routed logic and the two new faults. The macro's configuration took 2246 s for its rows and 917 s for its three faults. The wall time of each bench of the macro's configuration, summed over its runs, is given in the following table (benches/times.tcl), beside that of c4222cd. The runs shared the machine eight at a time, so a bench's mean moves with what ran beside it.
 
-| Bench | Runs | Mean s | Total s |
-|---|---|---|---|
-| mismatch | 33 | 151 | 4982 |
-| startup | 6 | 251 | 1505 |
-| supply | 3 | 386 | 1159 |
-| tempco | 3 | 380 | 1139 |
-| testmode | 3 | 236 | 709 |
-| ringdrift | 3 | 102 | 305 |
-| fcode | 3 | 99 | 297 |
-| regloop | 3 | 93 | 278 |
-| refstart | 6 | 44 | 266 |
-| current | 1 | 152 | 152 |
-| macro | 1 | 36 | 36 |
-| logic | 1 | 9 | 9 |
-| refop | 3 | 2 | 6 |
+| Bench | Runs | Mean s | Total s | Total s in c4222cd |
+|---|---|---|---|---|
+| mismatch | 33 | 214 | 7064 | 4982 |
+| startup | 6 | 302 | 1812 | 1505 |
+| model | 3 | 578 | 1734 | - |
+| supply | 3 | 483 | 1449 | 1159 |
+| tempco | 3 | 453 | 1360 | 1139 |
+| testmode | 3 | 322 | 967 | 709 |
+| current | 1 | 795 | 795 | 152 |
+| ringdrift | 3 | 138 | 415 | 305 |
+| fcode | 3 | 121 | 362 | 297 |
+| refstart | 6 | 54 | 322 | 266 |
+| regloop | 3 | 105 | 314 | 278 |
+| flow | 1 | 127 | 127 | - |
+| macro | 1 | 49 | 49 | 36 |
+| logic | 1 | 10 | 10 | 9 |
+| refop | 3 | 3 | 8 | 6 |
+
+The benches sum to 16,788 s, 279.8 CPU-minutes, before the faults. The model bench took 7 to 9 minutes a corner alone (model bench, signoff sim), against the plan's 3 to 4, because its five whole-macro reads at the picked code each run 2.8 us so that the regulator has settled (design failure 2.49), and its fault reruns it at every corner. The current bench carries the routed logic's 3000 transistors (design failure 2.61).
 
 In the run of commit a487b50 the macro's configuration also ran ringchar at its three corners, in 725 s, on the same extracted ring as the drawn ring's own configuration (770 s), and the whole run took 219.6 CPU-minutes. The macro's configuration no longer runs it. The run before, of commit f046b5a with the ring from its schematic, summed to about 13,500 s of benches, with the trimmed bench at 6371 s and the mismatch bench at 1212 s, which the mismatch bench now replaces.
 
@@ -334,6 +339,7 @@ The bench times that the .ci/run of commit fb6db7f printed sum to 11,795 s, 196.
 | 2 | Solver settings on a 1 us read at tt (scratch) | KLU 8 % faster, kept. Device bypass 16 % faster but read 5.75 against 5.04 MHz. Gear integration 30 % slower. trtol 7 with a 4 ns limit gave periods from 240 to 277 ns against 287 ns |
 | 3 | One mismatch bench whose read at code 10 and 25 C is both the sample's untrimmed frequency and its code pick, replacing the separate 1.7 us mismatch read, with KLU and trtol 1 throughout | 166 s a sample alone at tt with the ring from its schematic (mismatch bench, tt, no samples), of which 14 s loads the netlist twice; 219.6 CPU-minutes for the whole .ci/run of a487b50 with every leaf extracted, and 201.3 for that of c4222cd once ringchar ran only in the ring's own configuration |
 | 4 | The picked code reaches the drivers through the gains of their controlled sources, set by alter, where alterparam and reset had parsed the netlist a second time | One netlist parse a run instead of two, and the same figures to the last digit (mismatch bench, tt, no samples). The .ci/run of 7d97303 still took 221.7 CPU-minutes, because every bench ran about 10 % slower than in the run of c4222cd, so the total moves by about 20 CPU-minutes from run to run on this machine |
+| 5 | Current bench over ten ring periods from 2.5 us, one ts_trim in the model's mirror deck with its codes set by alter, and reads of the model bench's code pick stopped at 1.8 us | Current bench 13.2 minutes alone against about 21.5, mirror deck 9 s against 65 s of netlist parsing; the whole .ci/run of addf525 still took 317.3 CPU-minutes with the model, the flow, the routed logic and four faults |
 
 ## 6. Test-mode logic through the flow
 
