@@ -125,6 +125,25 @@ O       23535828
 slope  -0.066666 C per count
 ```
 
+`make model` prints every figure of the model bench, the fitted coefficients first, and ends with signoff's verdict on the model's rows. It exits non-zero while trim_error misses its limit. A run at tt on commit addf525 printed the following, among its other lines.
+
+```
+$ make model CORNER=tt
+v0_v = 3.776466e-01
+r1_ppm_per_c = 4.964873e+02
+km = 9.991636e-01
+a_fc = 2.017193e+02
+b_ns = 1.301514e+01
+sv_pct_per_v = 5.945285e-02
+fit_residual_c = 8.760993e-01
+code = 1.200000e+01
+trim_error_c = 5.323120e+00
+trim_error_0_70_c = 9.844971e-01
+agreement_c = 6.640015e-01
+row trim_error, missed on the schematic: 5.32312 C (at most 2.5) at tt
+row model_agreement, met on the schematic: 0.6640015 C (at most 1) at tt
+```
+
 `make tb` loads the kit's own corner section for CORNER (tt, ss, ff, sf or fs) with nominal resistors and capacitors. The sign-off corners of signoff/yuctsense.limits.toml also move the passives. CI runs `.ci/run`, which installs its packages, checks that the tools are present and runs `make check`.
 
 ## 5. Repository
