@@ -212,7 +212,7 @@ fit::solve divided the integer entries of a system typed as integers with Tcl's 
 The model bench's code-10 read and its read at the picked code both wrote fout_25.txt. The bench read the first file before the second run wrote it, but a rerun of its fit from the files read the wrong one. The code-10 read now writes read10_25.txt.
 
 ### 2.59 The model missed the transistors at ss_cold
-At ss_cold the model trimmed at 25 and 85 C read 17.54 C off at -40 C where the whole macro read 16.24 C, an agreement of 1.30 C against the specification's 1.0 C (model bench). The quadratic VGS term leaves up to 0.13 % of current between its fit temperatures, and the ring term a / iring + b up to 0.3 % of period, and ss_cold has only about 0.2 %/C of slope at -40 C. The attempts are in section 4.
+At ss_cold the model trimmed at 25 and 85 C read 17.54 C off at -40 C where the whole macro read 16.24 C, an agreement of 1.30 C against the specification's 1.0 C (model bench). The quadratic VGS term leaves up to 0.13 % of current between its fit temperatures, and the ring term a / iring + b up to 0.3 % of period, and ss_cold has only about 0.2 %/C of slope at -40 C. The attempts are in section 4. The fourth, fitting VGS and R at the ring's four temperatures (the trim points and the ends of the range), brought the agreement to 0.93 C at ss_cold, 0.66 C at tt and 0.65 C at ff_hot.
 
 ### 2.60 Placement after the clock tree on a small core
 The first floorplan had a core of 49 x 49 um. Synthesis gave 2111 um2 of cells, 88 % of it, and the detailed placer could not legalise five registers after the tree was built (DPL-0036 in the CTS step of make flow). The core is now 79.12 x 78.88 um, where the routed cells take 42 %.
