@@ -65,7 +65,7 @@ At the first insertion the part is read at code 10 and 25 C, and the code is set
 
 T = (G N + O) / 2^16 (degrees C, G and O signed 32-bit, 64-bit product)
 
-A read that is missing, garbled, all ones or zero, taken at another code or window, or at the same temperature as the other, fails the trim, and no words are written. G is rounded first and O is rounded at the colder read, so T is exact there to 2^-17 C. One count of the 1 ms window is worth about 0.067 C.
+A read that is missing, garbled, all ones or zero, or taken at another code or window fails the trim, and so do two reads less than 20 C apart or a count that does not fall with temperature. No words are written then. G is rounded first and O is rounded at the colder read, so T is exact there to 2^-17 C. One count of the 1 ms window is worth about 0.067 C.
 
 ### 4.3 Read format
 
@@ -78,10 +78,10 @@ Each read is a text file of `key value` lines, as the tester writes it. Every ke
 | window_us | Count window in us (16 clk_ref periods) |
 | count | Count of the tdo frame, 1 to 1048574 |
 
-An example follows, with the output of the trim for the reads in tests/cases/.
+The read at 25 C in tests/cases/ follows, with the output of the trim for it and its partner at 85 C.
 
 ```
-# part 17, first insertion
+# first insertion, 25 C
 temperature_c 25.0
 code          12
 window_us     1000
