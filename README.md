@@ -1,6 +1,6 @@
 # yuctsense
 
-yuctsense is the on-die temperature sensor of a 1.8 V SKY130 microcontroller. It is a temperature-to-frequency hard macro with a production test mode. A threshold-referenced current falls with temperature, a five-bit mirror scales it by the frequency code, and it starves a buffered ring oscillator on a rail regulated to the chip's 1.2 V reference. The output fout runs near 5 MHz at 25 C and falls with temperature, by at least 0.169 %/C at ss_cold (tempco bench of the run in section 3). In production test a small counter measures fout over a window of the tester clock and shifts the count out on tdo, and the microcontroller turns counts into degrees with two trim words.
+yuctsense is the on-die temperature sensor of a 1.8 V SKY130 microcontroller. It is a temperature-to-frequency hard macro with a production test mode. A threshold-referenced current falls with temperature, a five-bit mirror scales it by the frequency code, and it starves a buffered ring oscillator on a rail regulated to the chip's 1.2 V reference. The output fout runs near 5 MHz at 25 C and falls with temperature, by at least 0.146 %/C at ss_cold (tempco bench of the run in section 3). In production test a small counter measures fout over a window of the tester clock and shifts the count out on tdo, and the microcontroller turns counts into degrees with two trim words.
 
 ## 1. Block diagram
 
