@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-yuctsense is the on-die temperature sensor of a 1.8 V SKY130 microcontroller. It is a temperature-to-frequency hard macro. A threshold-referenced current, VGS of a low-threshold nfet over a res_high_po resistor, falls with temperature. A five-bit binary-weighted pfet mirror scales it by the frequency code and starves a five-stage steered ring oscillator, which runs on a 1.2 V rail regulated from the chip's reference. A Schmitt output buffer shifts the ring to VDD, so fout runs near 5 MHz at 25 C and falls by about 0.3 %/C. The frequency follows the current, not VDD.
+yuctsense is the on-die temperature sensor of a 1.8 V SKY130 microcontroller. It is a temperature-to-frequency hard macro. A threshold-referenced current, VGS of a low-threshold nfet over a res_high_po resistor, falls with temperature. A five-bit binary-weighted pfet mirror scales it by the frequency code and starves a five-stage steered ring oscillator, which runs on a 1.2 V rail regulated from the chip's reference. A Schmitt output buffer shifts the ring to VDD, so fout runs near 5 MHz at 25 C and falls by 0.30 %/C on average at tt (tempco bench of the run named in section 5). The frequency follows the current, not VDD.
 
 In production test a small counter, ts_testmode, counts fout over a window of the tester clock and shifts the count out on tdo. Two reads, at 25 and 85 C, give the trim words G and O, and the microcontroller turns any later count into degrees.
 
@@ -65,7 +65,7 @@ At the first insertion the part is read at code 10 and 25 C, and the code is set
 
 T = (G N + O) / 2^16 (degrees C, G and O signed 32-bit, 64-bit product)
 
-A read that is missing, garbled, all ones or zero, or taken at another code or window fails the trim, and so do two reads less than 20 C apart or a count that does not fall with temperature. No words are written then. G is rounded first and O is rounded at the colder read, so T is exact there to 2^-17 C. One count of the 1 ms window is worth about 0.067 C.
+A read that is missing, garbled, all ones or zero, or taken at another code or window fails the trim, and so do two reads less than 20 C apart or a count that does not fall with temperature. No words are written then. G is rounded first and O is rounded at the colder read, so T is exact there to 2^-17 C. One count of the 1 ms window is worth about 0.067 C for the committed reads of section 4.3 (5012 and 4112 counts).
 
 ### 4.3 Read format
 
