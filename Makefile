@@ -14,8 +14,9 @@ KITLIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CORNER ?= tt
 VDD    ?= 1.8
 TEMP   ?= 27
+VIEW   ?= extracted
 
-.PHONY: netlist tb testmode check unit signoff cosim layout drc lvs pex corners model flow trim
+.PHONY: netlist tb testmode extract check unit signoff cosim layout drc lvs pex corners model flow trim
 
 # ---------------------------------------------------------------- netlists
 netlist: $(CELLS:%=$(BUILD)/cells/%.spice)
@@ -41,11 +42,20 @@ $(BUILD)/cosim/ts_testmode_cosim.so: benches/ts_testmode_cosim.sv rtl/ts_testmod
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "cosim: no library built"; exit 1; }
 
 # ---------------------------------------------------------------- one condition
-tb: netlist
-	tclsh benches/tb.tcl macro $(CORNER) $(VDD) $(TEMP)
+# The drawn leaves run from their extracted layout, as sign-off runs them,
+# unless VIEW=schematic.
+EXTRACT := $(if $(filter extracted,$(VIEW)),extract)
 
-testmode: netlist cosim
-	tclsh benches/tb.tcl testmode $(CORNER) $(VDD) $(TEMP)
+tb: netlist $(EXTRACT)
+	tclsh benches/tb.tcl macro $(CORNER) $(VDD) $(TEMP) $(VIEW)
+
+testmode: netlist cosim $(EXTRACT)
+	tclsh benches/tb.tcl testmode $(CORNER) $(VDD) $(TEMP) $(VIEW)
+
+extract: netlist layout
+	@status=0; for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell > /dev/null || status=1; \
+	done; exit $$status
 
 # ---------------------------------------------------------------- tests and sign-off
 unit:

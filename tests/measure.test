@@ -320,4 +320,91 @@ test step-average-count {a sign missing for a step fails} -body {
     measure::step_average $times $values $starts {1 -1} 1.0 3.0 0.5
 } -returnCodes error -match glob -result {*4 steps against 2 signs}
 
+# ---------------------------------------------------------------- detector
+# A triangular node from 0 to 1.2 V every 200 ns, and an inverting detector
+# that switches when the node passes up through rise and down through fall.
+proc detector {rise fall} {
+    set times {}
+    set node {}
+    set output {}
+    set state 1.2
+    for {set index 0} {$index <= 8000} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        set phase [expr {fmod($time, 200e-9) / 100e-9}]
+        set value [expr {$phase < 1 ? 1.2 * $phase : 1.2 * (2 - $phase)}]
+        if {$phase < 1 && $value >= $rise} {
+            set state 0.0
+        } elseif {$phase >= 1 && $value <= $fall} {
+            set state 1.2
+        }
+        lappend times $time
+        lappend node $value
+        lappend output $state
+    }
+    return [list $times $node $output]
+}
+
+test trips-window {a 0.7 V rising and 0.5 V falling trip come back in order} -body {
+    lassign [detector 0.7 0.5] times node output
+    lmap value [measure::trips $times $node $output 0.6 100e-9 800e-9] {format %.2f $value}
+} -result {0.70 0.50}
+
+test trips-reversed {the same trips the other way round} -body {
+    lassign [detector 0.5 0.7] times node output
+    lmap value [measure::trips $times $node $output 0.6 100e-9 800e-9] {format %.2f $value}
+} -result {0.50 0.70}
+
+test trips-stopped {an output that never moves fails} -body {
+    lassign [detector 0.7 0.5] times node output
+    measure::trips $times $node [lmap value $output {expr {1.2}}] 0.6 100e-9 800e-9
+} -returnCodes error -match glob -result {*0 rising and 0 falling trips*}
+
+# ---------------------------------------------------------------- slew
+# Two edges through 0.6 V, one at 1 V/ns and one at 0.25 V/ns, in either order.
+proc edges {first second} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {$index * 0.05e-9}]
+        if {$time < 50e-9} {
+            set value [expr {min(1.2, max(0.0, 0.6 + $first * ($time - 25e-9)))}]
+        } else {
+            set value [expr {min(1.2, max(0.0, 0.6 - $second * ($time - 150e-9)))}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test slew-least {the slower edge is the figure} -body {
+    lassign [edges 1e9 0.25e9] times values
+    measure::slew $times $values 0.61 0 200e-9
+} -match near -result {0.25e9 1e-6}
+
+test slew-order {the slower edge first gives the same figure} -body {
+    lassign [edges 0.25e9 1e9] times values
+    measure::slew $times $values 0.61 0 200e-9
+} -match near -result {0.25e9 1e-6}
+
+test slew-none {a window with no crossing fails} -body {
+    lassign [edges 1e9 0.25e9] times values
+    measure::slew $times $values 0.61 60e-9 120e-9
+} -returnCodes error -match glob -result {*no crossing of 0.61*}
+
+# ---------------------------------------------------------------- chord
+test chord-line {a straight line has no deviation} -body {
+    lmap value [measure::chord_deviation {-40 25 85 125} {2.65 2.0 1.4 1.0} 25 85] {expr {abs($value) < 1e-12}}
+} -result {1 1 1 1}
+
+test chord-bow {a parabola stands above its chord by the known share} -body {
+    set temperatures {-40 25 85 125}
+    set values [lmap t $temperatures {expr {1.0 + 1e-5 * ($t - 25) * ($t - 85)}}]
+    lmap value [measure::chord_deviation $temperatures $values 25 85] {format %.5f $value}
+} -result {0.08125 0.00000 0.00000 0.04000}
+
+test chord-missing {a chord point with no value fails} -body {
+    measure::chord_deviation {-40 25 125} {1.0 1.0 1.0} 25 85
+} -returnCodes error -match glob -result {*chord point 85 C}
+
 cleanupTests

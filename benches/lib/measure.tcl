@@ -8,7 +8,7 @@ namespace eval measure {
     namespace export read_table read_value column crossings frequency periods gated settle_time \
         first_crossing average sliding_mean overshoot margin_from_overshoot \
         margin_from_loop line_fit bow trim_errors worst value_at ramp_start figure \
-        sample step_average
+        sample step_average trips slew chord_deviation
 }
 
 # ---------------------------------------------------------------- reading
@@ -422,6 +422,83 @@ proc measure::worst {values} {
         }
     }
     return $found
+}
+
+# ---------------------------------------------------------------- detector
+# Node voltage at each crossing of the detector output's midway level, split
+# by the node's direction there into rising and falling trips. Returns the
+# means {rising falling} over the crossings between from and to.
+proc measure::trips {times node output level from to} {
+    set rising {}
+    set falling {}
+    foreach edge {rise fall} {
+        foreach time [crossings $times $output $level $edge] {
+            if {$time < $from || $time > $to} {
+                continue
+            }
+            set before [value_at $times $node [expr {max([lindex $times 0], $time - 0.2e-9)}]]
+            set after [value_at $times $node [expr {min([lindex $times end], $time + 0.2e-9)}]]
+            set value [value_at $times $node $time]
+            if {$after > $before} {
+                lappend rising $value
+            } elseif {$after < $before} {
+                lappend falling $value
+            }
+        }
+    }
+    if {[llength $rising] < 2 || [llength $falling] < 2} {
+        error "measure: [llength $rising] rising and [llength $falling] falling trips between $from and $to"
+    }
+    return [list [expr {[tcl::mathop::+ {*}$rising] / [llength $rising]}] \
+                 [expr {[tcl::mathop::+ {*}$falling] / [llength $falling]}]]
+}
+
+# Least rate of change, in V/s, of the samples that straddle each crossing of
+# level between from and to, both edges. A step longer than the edge reads
+# slower than the edge, so the figure is a lower bound.
+proc measure::slew {times values level from to} {
+    set least {}
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t0 < $from || $t1 > $to || $t1 <= $t0} {
+            continue
+        }
+        if {($v0 - $level) * ($v1 - $level) < 0} {
+            set rate [expr {abs($v1 - $v0) / ($t1 - $t0)}]
+            if {$least eq "" || $rate < $least} {
+                set least $rate
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "measure: no crossing of $level between $from and $to"
+    }
+    return $least
+}
+
+# ---------------------------------------------------------------- bows
+# Deviation of each value from the chord through the values at temperatures
+# first and second, relative to the chord.
+proc measure::chord_deviation {temperatures values first second} {
+    if {[llength $temperatures] != [llength $values]} {
+        error "measure: [llength $temperatures] temperatures against [llength $values] values"
+    }
+    foreach name {first second} {
+        set index [lsearch -exact -real $temperatures [set $name]]
+        if {$index < 0} {
+            error "measure: no value at the chord point [set $name] C"
+        }
+        set at($name) [lindex $values $index]
+    }
+    set deviations {}
+    foreach temperature $temperatures value $values {
+        set chord [expr {$at(first) + ($at(second) - $at(first)) * ($temperature - $first) / double($second - $first)}]
+        if {$chord == 0} {
+            error "measure: the chord passes through zero at $temperature C"
+        }
+        lappend deviations [expr {($value - $chord) / $chord}]
+    }
+    return $deviations
 }
 
 # ---------------------------------------------------------------- ramps
