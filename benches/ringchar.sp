@@ -36,7 +36,8 @@ xload vdd fout               ts_load
 * runs at those tolerances and a 0.4 ns step.
 .control
 option trtol=1 reltol=1e-4
-save v(ring) i(vmeter) v(xring.node1) v(xring.buf0)
+set wr_singlescale
+save v(ring) i(vmeter)
 foreach temperature -40 25 85 125
   option temp=$temperature
   let current = code10 * (1 + slope * ($temperature - 25))
@@ -44,10 +45,7 @@ foreach temperature -40 25 85 125
     if $point = 10
       alter iring dc = $&current
       tran 0.1n 3.2u 0 0.4n
-      wrdata ring_{$temperature}_{$point}.txt v(ring) i(vmeter)
-      if $temperature = 25
-        wrdata node_25_10.txt v(xring.node1) v(xring.buf0)
-      end
+      wrdata stage_{$temperature}.txt v(ring) i(vmeter)
     else
       alter iring dc = {$point}u
       tran 0.1n 3.2u 0 0.4n

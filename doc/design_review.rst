@@ -240,3 +240,128 @@ with what covers each now.
      - The CPU time of a whole run straddled the 200 CPU-minute budget from
        run to run.
      - Recorded in the design notes, section 5.1, and on the pending list.
+
+4. Review of the drawn ring
+===========================
+
+The drawn core was reviewed by reading the ring's netlist, ringchar's figures
+at the three corners, and a decomposition of stage 2's edges on the extracted
+ring at 1 uA. The decomposition used idealized probes outside CI, which
+changed no design. The revised plan for the ring was then reviewed once more.
+None of these findings eases a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - ss, -40 C, extracted ring. The low-threshold inverter that reads each
+       node needs 1.263 V across its two thresholds against a 1.2 V rail,
+       so its trip window grows from 75 mV at 25 C to 164 mV and the ring
+       alone reads 17.1 C after trim.
+     - serious
+     - The ring's own trimmed error is the binding condition, 1.5 C at
+       every corner and within 0.8 C of tt. The device that decides a trip
+       has 0.1 V of overdrive at ss, -40 C, and no two thresholds in series
+       across vreg decide it.
+     - ring_trim_error at every corner; ringchar's trips, window and
+       overdrive; make corners.
+   * - DR16
+     - tt, code 10. An nfet read against a pull-up of one stage current
+       moves its output no faster than the node, so the window moves to the
+       output's edge, which ends at the next inverter's threshold.
+     - serious
+     - Such a slow edge counts as window. The stage after the detector is
+       held to the same headroom condition.
+     - ringchar's trips, responses and slews; idle_current.
+   * - DR17
+     - ff_hot, 1.98 V. A detector on vdd reading a node that tops out at
+       vreg conducts for half of each period, and its delay follows vdd.
+     - serious
+     - No detector on vdd.
+     - supply_error; ringchar's current from every supply.
+   * - DR18
+     - ss, -40 C. A forward-biased nwell needs about 0.7 V of bias to lower
+       the pfet threshold by 0.26 V, and conducts through the vertical pnp
+       at 125 C.
+     - serious
+     - Dropped.
+     - The form comparison in the design notes.
+   * - DR19
+     - ss_cold. Sub-budgets on the window, its bow and the fixed delay sum
+       to 2.5 to 4.5 C against the 0.8 C spread.
+     - serious
+     - The ring's own trimmed error is the only limit; the other figures
+       explain it.
+     - ring_trim_error; make corners.
+   * - DR20
+     - tt. The macro draws 11.42 uA with the steered ring at 7.13 uA, which
+       leaves 0.58 uA, while extraction alone added 1.13 uA.
+     - serious
+     - A detector's current comes out of the ring's own lines, with
+       0.5 uA kept under the row before extraction.
+     - idle_current; ringchar's ring current at four temperatures.
+   * - DR21
+     - ff_hot, 125 C. A low-threshold pfet on a 1.5 V detector rail, gate
+       at the node's 1.2 V, conducts 8.5 uA a stage.
+     - serious
+     - No detector rail above vreg.
+     - idle_current; ringchar's current from every supply.
+   * - DR22
+     - ff_hot with an ideal detector. Only 79 to 86 % of the steered
+       stage's source current reaches the node, the share moves with
+       temperature, the charge to the trip rises 6 %, and the bias mirror
+       drifts against the code current.
+     - serious
+     - A stage that switches its sources at the rail and delivers at least
+       95 % of their current, with source currents that follow iring.
+     - ringchar's share, ratio and charge at four temperatures, and their
+       bows.
+   * - DR23
+     - ss_cold behind an ideal detector. The real second inverter costs
+       +1.35 C, and a current-limited detector output reads as a slow edge.
+     - serious
+     - Every other node of the loop is a symmetric ramp or an edge at least
+       16 times the node's ramp rate at ss, -40 C.
+     - ringchar's slew ratios at -40 C.
+   * - DR24
+     - tt. A falling-node edge of about 13 ns that ends at a threshold puts
+       that threshold into a, about 3.8 C at -40 C.
+     - serious
+     - Current-limited edges only as symmetric ramps read at one trip, or
+       fast edges.
+     - ringchar's response times and code-10 frequency.
+   * - DR25
+     - Zero state. A one-device detector inverts and so does the stage, so
+       five such pairs make an even loop that latches.
+     - serious
+     - An odd number of inversions, and a start from zero state with iring
+       arriving before and after vreg.
+     - startup and refstart from zero state.
+   * - DR26
+     - A 0.3 point bow in the share and a 0.2 % bow in the ratio cost
+       2.1 C together while the same ranges as lines cost 0.25 C.
+     - serious
+     - Share, ratio and charge are judged by their deviation from their
+       own 25 and 85 C chord plus their slope's change between corners,
+       0.8 C in sum.
+     - ringchar's bows and slopes.
+   * - DR27
+     - ss_cold. The reference's own trimmed error moves +0.4 to +0.6 C from
+       tt, outside every other budget line.
+     - serious
+     - Counted inside the 0.8 C spread with the ring.
+     - The model bench's reference fit at each corner;
+       trimmed_error_nominal.
+   * - DR28
+     - Every corner, stage ideal, node devices kept. Their capacitance rises
+       about 8 % from -40 to 125 C, which alone reads -8 to -9 C.
+     - serious
+     - A node that is mostly MIM, with device capacitance at most 0.3 of
+       it.
+     - ringchar's charge to the trip and its bow; ring_trim_error.

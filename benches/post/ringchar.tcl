@@ -47,7 +47,8 @@ foreach temperature $temperatures {
     set xs {}
     set ys {}
     foreach point $points {
-        lassign [waveform ring_${temperature}_$point.txt] times values
+        set file [expr {$point == 10 ? "stage_$temperature.txt" : "ring_${temperature}_$point.txt"}]
+        lassign [waveform $file] times values
         set frequency [measure::frequency $times $values $level $from $to 5]
         set f($temperature,$point) $frequency
         set name [expr {$point == 10 ? "code10" : "${point}ua"}]
@@ -62,8 +63,6 @@ foreach temperature $temperatures {
     measure::figure b_ns_[label $temperature] $b
 }
 
-set b25 [lindex $b_values [lsearch $temperatures 25]]
-measure::figure d_25c [expr {$b25 * 1e-9 * $f(25,10)}]
 measure::figure b_slope_ps_per_c [expr {1e3 * [lindex [measure::line_fit $temperatures $b_values] 0]}]
 measure::figure b_bow_ns [measure::bow $temperatures $b_values]
 
@@ -75,49 +74,193 @@ foreach temperature {-40 125} {
 }
 measure::figure trim_error_c [expr {abs([measure::worst $errors])}]
 
-# ---------------------------------------------------------------- ring current
-# Averaged over whole periods of the code-10 run, from vreg into ts_ring.
-foreach temperature {25 125} {
-    set rows [measure::read_table [run_file ring_${temperature}_10.txt]]
+# ---------------------------------------------------------------- stage 1
+# Columns of each stage file: time, ring, the vreg current, then the probes
+# in the order that ringchar.tcl saved them.
+proc column_of {name} {
+    set index [lsearch -exact $::probes $name]
+    if {$index < 0} {
+        error "ringchar: no probe $name"
+    }
+    return [expr {$index + 3}]
+}
+
+# Channel current out of node1 through a device, from its saved drain current
+# (ngspice gives a pfet's as flowing from source to drain).
+proc out_of_node {device rows} {
+    lassign $device name model drain
+    set sign [expr {([string match *nfet* $model] ? 1 : -1) * ($drain eq "node1" ? 1 : -1)}]
+    return [lmap value [measure::column $rows [column_of [probe $device id]]] {expr {$sign * $value}}]
+}
+
+proc mean {values} {
+    if {[llength $values] == 0} {
+        error "ringchar: nothing to average"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+set half [expr {$vreg / 2.0}]
+foreach temperature $temperatures {
+    set name [label $temperature]
+    set rows [measure::read_table [run_file stage_$temperature.txt]]
     set times [measure::column $rows 0]
+    set node [measure::column $rows [column_of v(xring.node1)]]
+    set output [measure::column $rows [column_of v(xring.buf1)]]
+    set input [measure::column $rows [column_of v(xring.buf0)]]
+    set iring [expr {1e-6 * [current 10 $temperature]}]
+
+    # Ring current from vreg, over whole periods
     set edges [lmap time [measure::crossings $times [measure::column $rows 1] $level rise] {
         if {$time < $from} continue
         set time
     }]
-    set supply [measure::average $times [measure::column $rows 3] [lindex $edges 0] [lindex $edges end]]
-    set ring($temperature) [expr {1e6 * $supply}]
-}
-measure::figure ring_ua_25c $ring(25)
+    set ring($temperature) [expr {1e6 * [measure::average $times [measure::column $rows 2] [lindex $edges 0] [lindex $edges end]]}]
+    measure::figure ring_ua_$name $ring($temperature)
 
-# ---------------------------------------------------------------- charge at switching
-# Node 1 is switched by buffer 0. Its ramp, extrapolated back to the buffer's
-# edge, is set against the rail that it starts from.
-lassign [waveform node_25_10.txt 1] times node
-lassign [waveform node_25_10.txt 3] unused buffer
-set low  [expr {0.1 * $vreg}]
-set high [expr {0.4 * $vreg}]
-foreach {edge kind} {fall rise rise fall} {
-    set shares {}
-    foreach time [measure::crossings $times $buffer $level $edge] {
-        if {$time < $from || $time > $to - 150e-9} {
+    # Trips and window, at the detector's own output where it swings most of
+    # the rail, and at the stage output that switches the next stage
+    set first [measure::column $rows [column_of v(xring.$detector)]]
+    set low [tcl::mathfunc::min {*}$first]
+    set high [tcl::mathfunc::max {*}$first]
+    if {$high - $low > 0.5 * $vreg} {
+        lassign [measure::trips $times $node $first [expr {($low + $high) / 2}] $from $to] rise fall
+        measure::figure detector_rise_v_$name $rise
+        measure::figure detector_fall_v_$name $fall
+        measure::figure detector_window_mv_$name [expr {1e3 * ($rise - $fall)}]
+    }
+    lassign [measure::trips $times $node $output $half $from $to] rise fall
+    measure::figure trip_rise_v_$name $rise
+    measure::figure trip_fall_v_$name $fall
+    measure::figure window_mv_$name [expr {1e3 * ($rise - $fall)}]
+    measure::figure d_$name [expr {[lindex $b_values [lsearch $temperatures $temperature]] * 1e-9 * $f($temperature,10)}]
+
+    # Each trip with its direction, the input edge that began its ramp and
+    # the node's crossing of the mean trip before it
+    set middle [expr {($rise + $fall) / 2.0}]
+    set inputEdges [lsort -real [concat [measure::crossings $times $input $half rise] \
+                                        [measure::crossings $times $input $half fall]]]
+    set ramps {}
+    foreach edge {rise fall} {
+        foreach time [measure::crossings $times $output $half $edge] {
+            if {$time < $from || $time > $to} {
+                continue
+            }
+            set before [measure::value_at $times $node [expr {$time - 0.2e-9}]]
+            set after [measure::value_at $times $node [expr {$time + 0.2e-9}]]
+            set direction [expr {$after > $before ? "rise" : "fall"}]
+            set start ""
+            foreach inputEdge $inputEdges {
+                if {$inputEdge < $time} {
+                    set start $inputEdge
+                }
+            }
+            set crossing ""
+            foreach nodeEdge [measure::crossings $times $node $middle $direction] {
+                if {$nodeEdge < $time} {
+                    set crossing $nodeEdge
+                }
+            }
+            if {$start ne "" && $crossing ne ""} {
+                lappend ramps [list $direction $start $crossing $time]
+            }
+        }
+    }
+
+    # Delivered share, source ratio and charge to the trip
+    set delivered [lmap value $times {expr {0.0}}]
+    foreach device $onNode {
+        set delivered [lmap total $delivered out [out_of_node $device $rows] {expr {$total - $out}}]
+    }
+    foreach {direction type sign} {rise pfet 1 fall nfet -1} {
+        set source [lmap value [measure::column $rows [column_of [probe $stageSource($type) id]]] {expr {abs($value)}}]
+        set shares {}
+        set ratios {}
+        set charges {}
+        set responses {}
+        foreach ramp $ramps {
+            lassign $ramp kind start crossing trip
+            if {$kind ne $direction} {
+                continue
+            }
+            set span [expr {$trip - $start}]
+            set moved [expr {$sign * $span * [measure::average $times $delivered $start $trip]}]
+            set supplied [expr {$span * [measure::average $times $source $start $trip]}]
+            lappend shares [expr {$moved / $supplied}]
+            lappend ratios [expr {$supplied / $span / $iring}]
+            lappend charges $moved
+            lappend responses [expr {$trip - $crossing}]
+        }
+        if {[llength $shares] < 2} {
+            error "ringchar: [llength $shares] $direction ramps of node1 at $temperature C"
+        }
+        set share($direction,$temperature) [mean $shares]
+        set ratio($direction,$temperature) [mean $ratios]
+        set charge($direction,$temperature) [mean $charges]
+        measure::figure share_${direction}_pct_$name [expr {100 * $share($direction,$temperature)}]
+        measure::figure ratio_${direction}_$name $ratio($direction,$temperature)
+        measure::figure charge_${direction}_fc_$name [expr {1e15 * $charge($direction,$temperature)}]
+        measure::figure response_${direction}_ns_$name [expr {1e9 * [mean $responses]}]
+    }
+
+    # Overdrive of each device that reads the node, and slews, at -40 C
+    if {$temperature != -40} {
+        continue
+    }
+    foreach device $readers {
+        set vgs [measure::column $rows [column_of [probe $device vgs]]]
+        set vth [measure::column $rows [column_of [probe $device vth]]]
+        foreach direction {rise fall} {
+            set values {}
+            foreach ramp $ramps {
+                lassign $ramp kind start crossing trip
+                if {$kind eq $direction} {
+                    lappend values [expr {[measure::value_at $times $vgs $trip] - [measure::value_at $times $vth $trip]}]
+                }
+            }
+            measure::figure overdrive_v_[lindex $device 0]_${direction}_$name [mean $values]
+        }
+    }
+    set ramp [measure::slew $times $node $middle $from $to]
+    measure::figure node_ramp_v_per_ns_$name [expr {1e-9 * $ramp}]
+    foreach net $stageNets {
+        if {$net eq "node1"} {
             continue
         }
-        set before [measure::value_at $times $node [expr {$time - 2e-9}]]
-        if {$kind eq "rise"} {
-            set start [measure::ramp_start $times $node $time $low $high]
-            lappend shares [expr {($start - $before) / ($vreg / 2)}]
-        } else {
-            set start [measure::ramp_start $times [lmap value $node {expr {$vreg - $value}}] $time $low $high]
-            lappend shares [expr {($start - ($vreg - $before)) / ($vreg / 2)}]
+        set values [measure::column $rows [column_of v(xring.$net)]]
+        set low [tcl::mathfunc::min {*}$values]
+        set high [tcl::mathfunc::max {*}$values]
+        if {$high - $low < 0.5 * $vreg} {
+            measure::figure swing_v_${net}_$name [expr {$high - $low}]
+            continue
         }
+        measure::figure slew_ratio_${net}_$name [expr {[measure::slew $times $values [expr {($low + $high) / 2}] $from $to] / $ramp}]
     }
-    if {[llength $shares] < 3} {
-        error "ringchar: [llength $shares] $kind ramps of node 1 in the window"
-    }
-    set share($kind) [expr {100.0 * [tcl::mathop::+ {*}$shares] / [llength $shares]}]
-    measure::figure charge_${kind}_pct $share($kind)
 }
-measure::figure charge_share_pct [expr {max(abs($share(rise)), abs($share(fall)))}]
+
+# ---------------------------------------------------------------- bows
+# Each term's deviation from its own 25 and 85 C chord, as degrees at the
+# current's slope. A larger share or ratio, or a smaller charge, speeds the
+# ring. Slopes through 25 and 85 C are printed for the comparison between
+# corners.
+set sums [lmap temperature $temperatures {expr {0.0}}]
+foreach {term sign} {share 1 ratio 1 charge -1} {
+    set values [lmap temperature $temperatures {
+        expr {([set ${term}(rise,$temperature)] + [set ${term}(fall,$temperature)]) / 2.0}
+    }]
+    set degrees [lmap deviation [measure::chord_deviation $temperatures $values 25 85] {
+        expr {$sign * $deviation / $slope}
+    }]
+    set sums [lmap total $sums value $degrees {expr {$total + $value}}]
+    foreach temperature {-40 125} {
+        measure::figure bow_${term}_c_[label $temperature] [lindex $degrees [lsearch $temperatures $temperature]]
+    }
+    set chord [expr {([lindex $values 2] - [lindex $values 1]) / (60.0 * [lindex $values 1])}]
+    measure::figure ${term}_slope_ppm_per_c [expr {1e6 * $chord}]
+}
+foreach temperature {-40 125} {
+    measure::figure bow_sum_c_[label $temperature] [lindex $sums [lsearch $temperatures $temperature]]
+}
 
 # ---------------------------------------------------------------- bias headroom
 # The pfet bias leg's nfet sink MB has vbp on its drain.
