@@ -73,17 +73,21 @@ signoff: netlist cosim layout
 check: unit signoff
 
 # ---------------------------------------------------------------- crossing corners
-# The shortest benches of the blocks at the four crossings, outside CI. The
-# corners are defined in signoff/crossings/, which make signoff does not read.
+# The shortest benches of the blocks, and the ring's own bench, at the four
+# crossings, outside CI. The corners are defined in signoff/crossings/, which
+# make signoff does not read.
 CROSSINGS := sf_cold,fs_hot,ff_cold,ss_hot
 
-corners: netlist
+corners: netlist layout
 	@mkdir -p $(BUILD)/corners
 	@set -o pipefail; status=0; \
 	signoff sim signoff/crossings/crossings.toml ringdrift refop regloop mismatch \
 	  --corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/corners/signoff \
 	  2>&1 | tee $(BUILD)/corners/sim.log || status=1; \
-	tclsh benches/corners.tcl $(BUILD)/corners/sim.log $(BUILD)/corners/signoff \
+	signoff sim signoff/crossings/ring.toml ringchar --corner $(CROSSINGS) -j 2 \
+	  --out $(BUILD)/corners/ring 2>&1 | tee $(BUILD)/corners/ring.log || status=1; \
+	{ tclsh benches/corners.tcl $(BUILD)/corners/sim.log $(BUILD)/corners/signoff && \
+	  tclsh benches/corners.tcl $(BUILD)/corners/ring.log $(BUILD)/corners/ring; } \
 	  > $(BUILD)/corners/table.md || status=1; \
 	cat $(BUILD)/corners/table.md; exit $$status
 

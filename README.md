@@ -99,13 +99,13 @@ The project needs the machine's EDA tools on PATH: ngspice 45 with XSPICE and vl
 | `make netlist` | xschem leaf cells to build/cells/*.spice |
 | `make layout` | Every cell's Magic script to build/layout/CELL.gds, the core last |
 | `make drc lvs pex` | DRC, LVS and extraction of every drawn cell and of the core through signoff |
-| `make tb CORNER=tt VDD=1.8 TEMP=27` | The whole macro at one condition in ngspice, printing its frequency |
+| `make tb CORNER=tt VDD=1.8 TEMP=27` | The whole macro at one condition in ngspice, printing its frequency and the view it ran: the drawn leaves' extracted netlists, or their schematics with VIEW=schematic |
 | `make testmode CORNER=ff` | The whole macro with ts_testmode in d_cosim through Verilator |
 | `make unit` | tcltest cases of the measurements, the code search and the trim words, and the Icarus tests of ts_testmode |
 | `make model CORNER=tt` | The model bench at one sign-off corner (tt, ss_cold or ff_hot): fits the real-number model to the block benches, trims it and compares it with the whole macro, then prints the coefficients beside the trim error |
 | `make trim READS="read25.txt read85.txt"` | The trim words G and O of a part from its two test-mode reads, failing on a bad read |
 | `signoff sim signoff/yuctsense.toml BENCH --corner tt` | One bench at one corner while designing |
-| `make corners` | ringdrift, refop, regloop and mismatch (with no samples) at the four crossing corners of signoff/crossings/, outside CI, with the table in build/corners/table.md |
+| `make corners` | ringdrift, refop, regloop and mismatch (with no samples), and the ring's own bench ringchar, at the four crossing corners of signoff/crossings/, outside CI, with the table in build/corners/table.md |
 
 Each test-mode read is a text file of `key value` lines, as the tester writes it. Every key must be given exactly once, a `#` starts a comment, and any other line fails the trim. The keys are listed in the following table.
 
