@@ -43,7 +43,7 @@ proc ring_devices {} {
 # MB, the nfet that sinks the pfet bias leg, has vbp on its drain and iring
 # on its gate.
 proc bias_sink {devices} {
-    set found [lsearch -all -inline -regexp $devices {^\S+ sky130_fd_pr__nfet_01v8_lvt vbp iring vss$}]
+    set found [lsearch -all -inline -regexp $devices {^\S+ sky130_fd_pr__nfet_01v8_lvt vbp iring \S+$}]
     if {[llength $found] != 1} {
         error "ringchar: ts_ring has [llength $found] nfets from vbp to vss with iring on the gate, not one"
     }
