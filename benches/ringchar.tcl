@@ -45,7 +45,7 @@ proc ring_devices {} {
 proc bias_sink {devices} {
     set found [lsearch -all -inline -regexp $devices {^\S+ sky130_fd_pr__nfet_01v8_lvt vbp iring \S+$}]
     if {[llength $found] != 1} {
-        error "ringchar: ts_ring has [llength $found] nfets from vbp to vss with iring on the gate, not one"
+        error "ringchar: ts_ring has [llength $found] nfets with vbp on the drain and iring on the gate, not one"
     }
     return [lindex $found 0]
 }
