@@ -19,7 +19,7 @@ VIEW   ?= extracted
 .PHONY: netlist tb testmode extract check unit signoff cosim layout drc lvs pex corners model flow trim
 
 # ---------------------------------------------------------------- netlists
-netlist: $(CELLS:%=$(BUILD)/cells/%.spice)
+netlist: $(CELLS:%=$(BUILD)/cells/%.spice) $(CELLS:%=$(BUILD)/lvs/%.spice)
 
 # xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit.
 $(BUILD)/cells/%.spice: cells/%.sch
@@ -28,6 +28,11 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD)/cells) $< > $(BUILD)/cells/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/cells/$*.log; echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 	@! grep -qi 'symbol not found\|error' $(BUILD)/cells/$*.log || { cat $(BUILD)/cells/$*.log; rm -f $@; exit 1; }
+
+# The LVS netlist of a cell leaves out its estimated wiring (cwire_*).
+$(BUILD)/lvs/%.spice: $(BUILD)/cells/%.spice
+	@mkdir -p $(BUILD)/lvs
+	grep -v '^cwire' $< > $@
 
 # ---------------------------------------------------------------- cosimulation library
 # vlnggen names its library after the first .v file and exits 0 when the
@@ -103,13 +108,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 $(CORE:%=$(BUILD)/layout/%.gds): $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-# The core's LVS compares the whole macro in one file, without the top
-# level's estimated wire loads. The rule also names the layout target, so
-# that every target which draws the core writes its schematic too.
+# The core's LVS compares the whole macro in one file, from the LVS netlists
+# and the top level without estimated wiring. The rule also names the layout
+# target, so that every target which draws the core writes its schematic too.
 CORE_NETLIST := $(CORE:%=$(BUILD)/core/%.spice)
 
-layout $(CORE_NETLIST): $(CELLS:%=$(BUILD)/cells/%.spice) spice/yuctsense.spice
-	$(if $(CORE_NETLIST),@mkdir -p $(BUILD)/core && { cat $(CELLS:%=$(BUILD)/cells/%.spice); \
+layout $(CORE_NETLIST): $(CELLS:%=$(BUILD)/lvs/%.spice) spice/yuctsense.spice
+	$(if $(CORE_NETLIST),@mkdir -p $(BUILD)/core && { cat $(CELLS:%=$(BUILD)/lvs/%.spice); \
 	  grep -v '^cwire' spice/yuctsense.spice; } > $(CORE_NETLIST))
 
 drc lvs: netlist layout

@@ -19,7 +19,7 @@ if {$view ni {extracted schematic}} {
 }
 set root [pwd]
 set kit $::env(PDK_ROOT)/sky130A
-set folder [file join $root build tb $bench-$corner-$vdd-$temp]
+set folder [file join $root build tb $bench-$view-$corner-$vdd-$temp]
 file mkdir $folder
 
 set channel [open [file join $root benches $bench.sp] r]

@@ -155,3 +155,42 @@ C {devices/lab_pin.sym} 1920 330 0 0 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 1920 300 0 0 {name=l90 lab=vss}
 T {A tap on every stage loads the ring evenly, standard pfet for} 1960 360 0 0 0.2 0.2 {}
 T {low leakage at ff_hot, and stage 4's tap is the output} 1960 380 0 0 0.2 0.2 {}
+T {Estimated wiring} -20 620 0 0 0.3 0.3 {}
+T {Each net's wiring in the extracted ring, to vss: its capacitance to the rails and bias nets} -20 650 0 0 0.2 0.2 {}
+T {and half its coupling to other nets. The LVS netlist leaves these out} -20 670 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 750 0 0 {name=cwire_node[4:0] m=1 value=3.7f}
+C {devices/lab_pin.sym} 0 720 0 0 {name=l91 lab=node4,node3,node2,node1,node0}
+C {devices/lab_pin.sym} 0 780 0 0 {name=l92 lab=vss}
+C {devices/capa.sym} 150 750 0 0 {name=cwire_mid[4:0] m=1 value=5.0f}
+C {devices/lab_pin.sym} 150 720 0 0 {name=l93 lab=mid4,mid3,mid2,mid1,mid0}
+C {devices/lab_pin.sym} 150 780 0 0 {name=l94 lab=vss}
+C {devices/capa.sym} 300 750 0 0 {name=cwire_buf[3:0] m=1 value=10f}
+C {devices/lab_pin.sym} 300 720 0 0 {name=l95 lab=buf3,buf2,buf1,buf0}
+C {devices/lab_pin.sym} 300 780 0 0 {name=l96 lab=vss}
+C {devices/capa.sym} 450 750 0 0 {name=cwire_return m=1 value=27.7f}
+C {devices/lab_pin.sym} 450 720 0 0 {name=l97 lab=buf4}
+C {devices/lab_pin.sym} 450 780 0 0 {name=l98 lab=vss}
+C {devices/capa.sym} 600 750 0 0 {name=cwire_pdrain[4:0] m=1 value=4.2f}
+C {devices/lab_pin.sym} 600 720 0 0 {name=l99 lab=pdrain4,pdrain3,pdrain2,pdrain1,pdrain0}
+C {devices/lab_pin.sym} 600 780 0 0 {name=l100 lab=vss}
+C {devices/capa.sym} 750 750 0 0 {name=cwire_ndrain[4:0] m=1 value=3.4f}
+C {devices/lab_pin.sym} 750 720 0 0 {name=l101 lab=ndrain4,ndrain3,ndrain2,ndrain1,ndrain0}
+C {devices/lab_pin.sym} 750 780 0 0 {name=l102 lab=vss}
+C {devices/capa.sym} 900 750 0 0 {name=cwire_pdump[4:0] m=1 value=1.6f}
+C {devices/lab_pin.sym} 900 720 0 0 {name=l103 lab=pdump4,pdump3,pdump2,pdump1,pdump0}
+C {devices/lab_pin.sym} 900 780 0 0 {name=l104 lab=vss}
+C {devices/capa.sym} 1050 750 0 0 {name=cwire_ndump[4:0] m=1 value=1.8f}
+C {devices/lab_pin.sym} 1050 720 0 0 {name=l105 lab=ndump4,ndump3,ndump2,ndump1,ndump0}
+C {devices/lab_pin.sym} 1050 780 0 0 {name=l106 lab=vss}
+C {devices/capa.sym} 1200 750 0 0 {name=cwire_clamp_p[4:0] m=1 value=1.8f}
+C {devices/lab_pin.sym} 1200 720 0 0 {name=l107 lab=clamp_p4,clamp_p3,clamp_p2,clamp_p1,clamp_p0}
+C {devices/lab_pin.sym} 1200 780 0 0 {name=l108 lab=vss}
+C {devices/capa.sym} 1350 750 0 0 {name=cwire_clamp_n[4:0] m=1 value=1.8f}
+C {devices/lab_pin.sym} 1350 720 0 0 {name=l109 lab=clamp_n4,clamp_n3,clamp_n2,clamp_n1,clamp_n0}
+C {devices/lab_pin.sym} 1350 780 0 0 {name=l110 lab=vss}
+C {devices/capa.sym} 1500 750 0 0 {name=cwire_tap[3:0] m=1 value=1.5f}
+C {devices/lab_pin.sym} 1500 720 0 0 {name=l111 lab=tap3,tap2,tap1,tap0}
+C {devices/lab_pin.sym} 1500 780 0 0 {name=l112 lab=vss}
+C {devices/capa.sym} 1650 750 0 0 {name=cwire_ring m=1 value=1.6f}
+C {devices/lab_pin.sym} 1650 720 0 0 {name=l113 lab=ring}
+C {devices/lab_pin.sym} 1650 780 0 0 {name=l114 lab=vss}

@@ -279,6 +279,21 @@ The drawn ring's figures at code 10 are given in the following table (ringchar, 
 
 Moving the clamp ahead of the switch cut the previous buffer's coupling to the node from 0.45 to 0.11 fF and the charge share from 22.4 to 15.1 %. The drawn ring meets the frequency window but is a worse thermometer than its schematic at tt and ss_cold. b has grown by 4.4 ns and its slope with temperature has turned negative and tripled in size. mid's wiring alone was worth 3.3 ns of b (scratch ring deck at 1 and 2 uA, tt, extracted ring before the clamp move, with mid's wiring removed), so mid is the next net to shorten. The node is now mostly device capacitance, which moves with temperature (a rises from 199 to 210 fC over -40 to 125 C at tt). ringchar's bias-leg probe named the schematic's instance xmb, which the extracted netlist does not have, so the bench stopped after its figures. It now finds that nfet by its terminals.
 
+### 3.6 Detector forms
+
+The review of the drawn ring traced most of its error to the inverter that reads each node, whose two thresholds add to more than vreg at ss, -40 C (design review, DR15 to DR28). ringchar now prints the figures that explain its trimmed error at -40, 25, 85 and 125 C: the node voltage at the detector's midway crossing on rising and falling nodes (the detector's own output and the stage output buf1), the share of the stage source's charge that reaches the node before its trip, the source's current against iring, the charge to the trip, the bows of those three against their own 25 and 85 C chord in degrees, the response times, the slew of every stage-1 net against the node's ramp at -40 C, the overdrive of each device that reads the node, and the current from vreg. On the present drawn ring at tt (ringchar, extracted ring) the first inverter's window is 71 mV at -40 C and 37 mV at 25 C, the share bows by +10.3 C and the charge to the trip by -6.9 C at -40 C, and their sum with the ratio's bow is +4.0 C, against the ring's own +5.35 C.
+
+Four detector forms were built as study netlists on the switched stage of the review (sources behind rail-side switches, a MIM node and held-on switch copies in the bias legs), with an estimated wiring of 5 fF on each node, 4 fF on each other net and 15 fF on the ring's return, and measured on ringchar with the schematic ring. The results are given in the following table, trimmed errors at -40 and 125 C.
+
+| Form | Detector | tt (C) | ss_cold (C) | ff_hot (C) | f at 25 C, tt (MHz) | Ring current, tt (uA) | Window at -40 C, tt | Slowest edge against the node, ss, -40 C | Leakage at ff_hot, 125 C | Start from zero state |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Present, steered | Low-threshold inverter | -1.77, -4.30 | not run | not run | 9.02 | 7.45 | 68 mV (first inverter) | 3.6 (pdump1, tt) | 9.7 % at tt | yes |
+| A | One nfet against a pfet load, switched extra load of ratio 1 | +0.27, +0.14 | +1.55, +0.75 | -1.35, -1.23 | 4.92 | 5.71 | 506 mV (buf), 388 mV (det) | 3.3 (det rising) | 1.92 uA, 27.9 % | yes, both orders |
+| B | nfet pair against 0.9 V from a res_xhigh_po divider, regenerative load, 0.5 uA tail | +32.7, +16.7 | +24.7, +17.2 | not run | 2.72 | 4.56 | 1.20 V, the whole rail | 1.5 (pair load) | not run | late, about 6 us |
+| C | nfet pair with its tail switched on during its own ramp | +5.89, +4.46 | +6.00, +3.61 | not run | 4.52 | 6.95 | | | | |
+
+The present ring's row is its schematic, with no node MIM and no wiring, so it runs at 9 MHz. Form B's detector decides only after the node has reached its rail, because each of its three internal nets is charged by a 0.5 to 1 uA tail through 6 to 12 fF, and its input pair has 0.03 V of overdrive at ss, -40 C. A tail of 1 uA narrowed its window to 0.83 V at 7.4 uA of ring current, so a form with continuous tails cannot afford fast edges. Form A's rising trip is fast, because the nfet turns on with the node, but on a falling node the nfet turns off and det is then charged by the 1 uA load alone, so the node runs 0.2 to 0.3 V past its static trip, where the nfet's overdrive is -0.18 V. Its window hardly moves with the regeneration ratio (0.47 to 0.57 V for ratios of 0.5 to 2) and shrinks with the load current. Its spread between corners, +1.29 C at ss_cold and -1.61 C at ff_hot against tt, is twice the 0.8 C allowed. At ff_hot with iring absent, vbp rises to vreg and the low-threshold sources leak, and a low node drifts up to 0.34 V.
+
 ## 4. Attempts on rows not met
 
 Each attempt on a row that is still unmet is recorded here, with its figure.
