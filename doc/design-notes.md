@@ -21,6 +21,7 @@ Each decision below gives the figure that settled it, with the bench and corner 
 | ts_ring | Drawn ring: narrow devices at the channel edge of their row, the rail clamp ahead of the switch, the last buffer returned on metal4 | Whole core 4.67 MHz against 2.85 MHz before | macro, tt, extracted core |
 | ts_ring | No node MIM in the drawn ring | Node wiring 4.6 fF beside about 11 fF of devices; the smallest MIM (1 um side, 2.6 fF) slowed the ring to 4.02 MHz | scratch ring deck at 1 uA, tt, extracted ring |
 | Benches | Ring reads at trtol 1 | Design failure 2.28 | scratch, tt |
+| ts_ring | Estimated wiring in the schematic: each net's capacitance to the rails and bias nets plus half its coupling to other nets, from the extracted ring, to vss | Whole macro at tt, code 10: 4.752 MHz on the schematics against 4.669 MHz extracted (+1.8 %); with every net's whole extracted capacitance to vss the schematic read 4.136 MHz (-11.4 %); at ss, 1.62 V, -40 C and nominal passives 5.796 against 5.467 MHz | make tb, both views |
 | regloop | Eight alternating 40 mV vref steps averaged in phase, ring on a bench bias at the code-0 current | Step margin 61.8 deg at tt, 67.5 deg bound at ff_hot, AC margin 80.8 deg at tt | regloop, tt and ff_hot |
 | ts_ldo | Load capacitor as four parallel units of 15.5 x 15.5 um in one column, placed over the reference's resistor array | The generator stops at 30 um a side; the column lies over the resistor (x 113.1 to 130.6 um of ts_ref), which has no metal3 or above | layout, core |
 | ts_trim | Unit array 3 x 17, point-symmetric about the centre slot, in a ring of dummies | Each group's centroid at the centre; trim ratio error 0.006 % worst (ff_hot) | trimratio, extracted |
@@ -283,16 +284,34 @@ Moving the clamp ahead of the switch cut the previous buffer's coupling to the n
 
 The review of the drawn ring traced most of its error to the inverter that reads each node, whose two thresholds add to more than vreg at ss, -40 C (design review, DR15 to DR28). ringchar now prints the figures that explain its trimmed error at -40, 25, 85 and 125 C: the node voltage at the detector's midway crossing on rising and falling nodes (the detector's own output and the stage output buf1), the share of the stage source's charge that reaches the node before its trip, the source's current against iring, the charge to the trip, the bows of those three against their own 25 and 85 C chord in degrees, the response times, the slew of every stage-1 net against the node's ramp at -40 C, the overdrive of each device that reads the node, and the current from vreg. On the present drawn ring at tt (ringchar, extracted ring) the first inverter's window is 71 mV at -40 C and 37 mV at 25 C, the share bows by +10.3 C and the charge to the trip by -6.9 C at -40 C, and their sum with the ratio's bow is +4.0 C, against the ring's own +5.35 C.
 
-Four detector forms were built as study netlists on the switched stage of the review (sources behind rail-side switches, a MIM node and held-on switch copies in the bias legs), with an estimated wiring of 5 fF on each node, 4 fF on each other net and 15 fF on the ring's return, and measured on ringchar with the schematic ring. The results are given in the following table, trimmed errors at -40 and 125 C.
+Six detector forms were built as study netlists on the switched stage of the review (sources behind rail-side switches, a MIM node and held-on switch copies in the bias legs), with an estimated wiring of 5 fF on each node, 4 fF on each other net and 15 fF on the ring's return, and measured on ringchar with the schematic ring. The results are given in the following table, trimmed errors at -40 and 125 C.
 
 | Form | Detector | tt (C) | ss_cold (C) | ff_hot (C) | f at 25 C, tt (MHz) | Ring current, tt (uA) | Window at -40 C, tt | Slowest edge against the node, ss, -40 C | Leakage at ff_hot, 125 C | Start from zero state |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Present, steered | Low-threshold inverter | -1.77, -4.30 | not run | not run | 9.02 | 7.45 | 68 mV (first inverter) | 3.6 (pdump1, tt) | 9.7 % at tt | yes |
 | A | One nfet against a pfet load, switched extra load of ratio 1 | +0.27, +0.14 | +1.55, +0.75 | -1.35, -1.23 | 4.92 | 5.71 | 506 mV (buf), 388 mV (det) | 3.3 (det rising) | 1.92 uA, 27.9 % | yes, both orders |
 | B | nfet pair against 0.9 V from a res_xhigh_po divider, regenerative load, 0.5 uA tail | +32.7, +16.7 | +24.7, +17.2 | not run | 2.72 | 4.56 | 1.20 V, the whole rail | 1.5 (pair load) | not run | late, about 6 us |
-| C | nfet pair with its tail switched on during its own ramp | +5.89, +4.46 | +6.00, +3.61 | not run | 4.52 | 6.95 | | | | |
+| A2 | As A, with sources pulsed from the ramp's start to the trip, node keepers, a detector load of about three stage currents gated off while the node is high, and a pull-up on det released before the next ramp | +0.51, -5.39 | +8.77, +1.44 | -24.3, -8.68 | 5.07 | 5.49 | 257 mV (buf), 180 mV (det) | 8.6 (det) | 2.55 uA, 29.7 % | yes at tt and ss_cold, iring after vreg only |
+| C | nfet pair against a shared replica level of 0.82 to 0.91 V, its 2 x iring tail and load switched on from the previous stage's edge until it decides, a keeper and a lead current of an eighth of the tail | -3.16, -0.78 | -2.11, -0.17 | -4.41, +0.38 | 4.62 | 6.72 | 378 mV (out1) | 5.5 (da) | 9.58 uA, 56 % | not settled by 4 us at ss_cold |
+| D | A common-source nfet for rising nodes and a common-gate nfet of the same size for falling nodes, gate at a replica stack of two, loads gated by phase, tristate output | +9.21, +1.88 | +22.4, +4.44 | not run | 4.78 | 4.44 | 453 mV (buf, 27 C, scratch) | 2.4 (common-gate drain) | contention when stopped | slow, several us |
 
-The present ring's row is its schematic, with no node MIM and no wiring, so it runs at 9 MHz. Form B's detector decides only after the node has reached its rail, because each of its three internal nets is charged by a 0.5 to 1 uA tail through 6 to 12 fF, and its input pair has 0.03 V of overdrive at ss, -40 C. A tail of 1 uA narrowed its window to 0.83 V at 7.4 uA of ring current, so a form with continuous tails cannot afford fast edges. Form A's rising trip is fast, because the nfet turns on with the node, but on a falling node the nfet turns off and det is then charged by the 1 uA load alone, so the node runs 0.2 to 0.3 V past its static trip, where the nfet's overdrive is -0.18 V. Its window hardly moves with the regeneration ratio (0.47 to 0.57 V for ratios of 0.5 to 2) and shrinks with the load current. Its spread between corners, +1.29 C at ss_cold and -1.61 C at ff_hot against tt, is twice the 0.8 C allowed. At ff_hot with iring absent, vbp rises to vreg and the low-threshold sources leak, and a low node drifts up to 0.34 V.
+The present ring's row is its schematic as it stood before its estimated wiring was added, with no node MIM, so it runs at 9 MHz. Form B's detector decides only after the node has reached its rail, because each of its three internal nets is charged by a 0.5 to 1 uA tail through 6 to 12 fF, and its input pair has 0.03 V of overdrive at ss, -40 C. A tail of 1 uA narrowed its window to 0.83 V at 7.4 uA of ring current, so a form with continuous tails cannot afford fast edges. Form A's rising trip is fast, because the nfet turns on with the node, but on a falling node the nfet turns off and det is then charged by the 1 uA load alone, so the node runs 0.2 to 0.3 V past its static trip, where the nfet's overdrive is -0.18 V. Its window hardly moves with the regeneration ratio (0.47 to 0.57 V for ratios of 0.5 to 2) and shrinks with the load current. Its spread between corners, +1.29 C at ss_cold and -1.61 C at ff_hot against tt, is twice the 0.8 C allowed. At ff_hot with iring absent, vbp rises to vreg and the low-threshold sources leak, and a low node drifts up to 0.34 V. Form A2 pulsed its sources and gated its detector, and read worse everywhere: its stage-to-bias current ratio moved from 1.09 to 1.20 over temperature at tt, because its bias devices were stacks of short units, and its falling response grew from 2.7 to 4.8 ns with temperature. Its first attempt at sources of 10 to 11 um2 lost 16 to 25 fC from the node at every ramp start into the opposite source's channel, which re-forms whenever the node returns to its rail, so a rail-side switch and sources sized for mismatch conflict unless the sources' terminals stop swinging. Form C's gated pair meets the overdrive rule (0.23 and 0.17 V at ss, -40 C) and its output out1 slews at 21 times the node, but the pair still takes 3 to 5 ns to decide at 2 x iring, and its internal node da is a 5.5 times ramp; its window drifts by 10 to 25 mV over temperature, which is its 2 to 4 C.
+
+The window at the stage output (the node voltage at buf1's midway crossing, rising minus falling) and the deciding device's overdrive at its trips are given in the following table. Forms A to D were run with the bench as it stood before it printed the bows and the windows at 85 and 125 C, so their windows come from scratch transients at the bench's tolerances, and their bows were not measured. A2 ran on the present bench, whose bows put -2.3 C at -40 C on its ratio.
+
+| Form | tt, -40 C (mV) | tt, 25 C (mV) | ss, -40 C (mV) | ss, 25 C (mV) | Overdrive at ss, -40 C, rising and falling trip (V) |
+|---|---|---|---|---|---|
+| A | 506 | 502 | 506 | 503 | +0.327, -0.179 |
+| A2 | 257 | 276 | 239 | 236 | +0.230, -0.008 |
+| B | 1196 | 1176 | 1198 | 1193 | +0.030 at the level |
+| C | 378 | 368 | 371 | 357 | +0.23, +0.17 |
+| D | not run | 453 at 27 C | 592 | 495 | -0.10 at the static trip |
+
+Form D's replica needs two stacked Vgs, 1.45 V at ss, -40 C for a W 0.42 L 1 nfet_01v8_lvt with 0.1 V of overdrive at 1 uA, which vreg cannot hold, so its detectors ran at 0.25 uA below threshold (-0.10 V of overdrive), and their output overshoot fell from 592 to about 400 mV of node voltage over -40 to 125 C at ss_cold. Its common-gate device discharges its output through the node, which caps that edge near the stage current and left 63 to 74 % of the falling charge on the node, and its W 4 detectors put about 64 fF of devices on a node of 22 fF of MIM and wiring.
+
+A layout of form A's first cut was drawn on a branch outside main to learn its wiring (DRC and LVS clean, in the core too, Magic and KLayout). Its node carried 6.8 fF of wiring against the 5 fF estimate, but each buffer output, which gates ten switches, carried 16.2 fF against 4 fF, and the return from stage 4 to stage 0 carried 38.2 fF against 15 fF (signoff extract). A form's wiring estimate must therefore count its switch gates' fan-out.
+
+Form A's netlist is kept as benches/studies/ring_form_a.spice; the other forms' netlists were not kept. No form meets the ring's own trimmed error at every corner with its corner spread. Form A, the best, holds 0.27 C at tt but spreads by +1.29 and -1.61 C, and its falling-node detection is a current-limited edge. Every form measured so far pays for a fast decision with a continuous or gated current of several uA against a window that moves with temperature, so the ring is left as it is, with its row pending.
 
 ## 4. Attempts on rows not met
 
@@ -305,6 +324,7 @@ Each attempt on a row that is still unmet is recorded here, with its figure.
 | trimmed_error_nominal, mismatch_trim_error, ring_trim_error | 3 | New ring stage: three forms of the plan and two variants of the steered form compared on ringchar, the steered form with pre-set drains and clamps kept (section 3.1) | 1.81 C at tt, 13.70 C at ss_cold, 7.46 C at ff_hot (trimmed, no mismatch); ring alone 2.03, 11.18 and 5.28 C; unmet |
 | trimmed_error_nominal | 4 | Seven resizings of the steered ring: wider first inverter, lighter second inverter, smaller or larger node MIM, higher stage current, standard-threshold or longer MRP and MSP | Best within the current limit 10.27 C worst (ff_hot), but ring_drift rose to 0.039 %/C at tt, so the kept ring is that of attempt 3; a standard-threshold MRP alone read 0.26 C at ss_cold but -19.6 C at ff_hot; unmet |
 | ring_trim_error, trimmed_error_nominal | 5 | Drawn ring wiring shortened and the node MIM removed (section 3.5) | Ring alone 5.35 C at tt on the extracted ring, against 2.18 C on the schematic ring; whole macro 4.93 C at tt with every leaf extracted (mismatch bench, no mismatch); unmet |
+| ring_trim_error | 6 | Six detector forms on a switched stage with a MIM node, on the schematic with estimated wiring (section 3.6) | Best form A: +0.27 C at tt, +1.55 C at ss_cold, -1.35 C at ff_hot, outside the 0.8 C spread and with a falling-node edge of 3.3 times the node's ramp; the drawn ring is unchanged at 5.35 C at tt; unmet |
 | ring_drift | 3 | First ring against the steered ring (section 3.1) | The first ring met it with 0.022 %/C but read 18.6 C of trimmed error at ss_cold, so the steered ring was kept with 0.0328 %/C at ff_hot; unmet |
 | ring_drift | 4 | Seven resizings of the steered ring (the row above for trimmed_error_nominal) | 0.039 %/C at tt in the best for trimmed error; unmet |
 | ring_drift | 5 | Bench at trtol 1 (design failure 2.50), then the drawn ring with shorter wiring and no node MIM | 0.0334 %/C on the schematic ring, 0.0310 %/C on the drawn ring at ff_hot (0.0263 at tt); unmet |
