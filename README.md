@@ -144,7 +144,7 @@ row trim_error, missed on the schematic: 5.32312 C (at most 2.5) at tt
 row model_agreement, met on the schematic: 0.6640015 C (at most 1) at tt
 ```
 
-`make tb` loads the kit's own corner section for CORNER (tt, ss, ff, sf or fs) with nominal resistors and capacitors. The sign-off corners of signoff/yuctsense.limits.toml also move the passives. CI runs `.ci/run`, which installs its packages, checks that the tools are present and runs `make check`.
+`make tb` loads the kit's own corner section for CORNER (tt, ss, ff, sf or fs) with nominal resistors and capacitors. The sign-off corners of signoff/yuctsense.limits.toml also move the passives. It runs the drawn leaves from their extracted layout, as sign-off does, and prints the view on its first line. The ring's schematic carries an estimated wiring taken from its extracted layout, so with VIEW=schematic the macro reads 4.75 MHz at tt against 4.67 MHz extracted (make tb, commit b34ade3). The LVS netlists in build/lvs/ leave that wiring out. CI runs `.ci/run`, which installs its packages, checks that the tools are present and runs `make check`.
 
 ## 5. Repository
 
