@@ -386,19 +386,26 @@ proc measure::bow {xs ys} {
     return $largest
 }
 
-# Error in degrees at each temperature after a two-point trim: each value is
-# read back through the straight line that the two trim points define.
-proc measure::trim_errors {temperatures values first second} {
+# Values at the given temperatures, each of which must be among them.
+proc measure::at_points {temperatures values points what} {
     if {[llength $temperatures] != [llength $values]} {
         error "measure: [llength $temperatures] temperatures against [llength $values] values"
     }
-    foreach name {first second} {
-        set index [lsearch -exact -real $temperatures [set $name]]
+    set found {}
+    foreach point $points {
+        set index [lsearch -exact -real $temperatures $point]
         if {$index < 0} {
-            error "measure: no value at the trim point [set $name] C"
+            error "measure: no value at the $what $point C"
         }
-        set at($name) [lindex $values $index]
+        lappend found [lindex $values $index]
     }
+    return $found
+}
+
+# Error in degrees at each temperature after a two-point trim: each value is
+# read back through the straight line that the two trim points define.
+proc measure::trim_errors {temperatures values first second} {
+    lassign [at_points $temperatures $values [list $first $second] "trim point"] at(first) at(second)
     if {$at(first) == $at(second)} {
         error "measure: the trim points give the same value"
     }
@@ -480,16 +487,7 @@ proc measure::slew {times values level from to} {
 # Deviation of each value from the chord through the values at temperatures
 # first and second, relative to the chord.
 proc measure::chord_deviation {temperatures values first second} {
-    if {[llength $temperatures] != [llength $values]} {
-        error "measure: [llength $temperatures] temperatures against [llength $values] values"
-    }
-    foreach name {first second} {
-        set index [lsearch -exact -real $temperatures [set $name]]
-        if {$index < 0} {
-            error "measure: no value at the chord point [set $name] C"
-        }
-        set at($name) [lindex $values $index]
-    }
+    lassign [at_points $temperatures $values [list $first $second] "chord point"] at(first) at(second)
     set deviations {}
     foreach temperature $temperatures value $values {
         set chord [expr {$at(first) + ($at(second) - $at(first)) * ($temperature - $first) / double($second - $first)}]
