@@ -313,6 +313,19 @@ A layout of form A's first cut was drawn on a branch outside main to learn its w
 
 Form A's netlist is kept as benches/studies/ring_form_a.spice; the other forms' netlists were not kept. No form meets the ring's own trimmed error at every corner with its corner spread. Form A, the best, holds 0.27 C at tt but spreads by +1.29 and -1.61 C, and its falling-node detection is a current-limited edge. Every form measured so far pays for a fast decision with a continuous or gated current of several uA against a window that moves with temperature, so the ring is left as it is, with its row pending.
 
+### 3.7 Crossing corners
+
+`make corners` was run on commit 88f00e6 with the present drawn ring, outside CI, at the four crossings of signoff/crossings/ (every leaf extracted; ringchar on the extracted ring). The figures are given in the following table. The ring's own trimmed error misses 1.5 C at every crossing, as it does at the sign-off corners, and most at the slow corners, where its first inverter's window at -40 C grows to 130 and 210 mV. make corners exits non-zero on these misses.
+
+| Crossing | Ring alone at -40 and 125 C (C) | First inverter's window at -40 and 25 C (mV) | Bows summed at -40 C (C) | Leakage share at 125 C | ring_drift (%/C) | Phase margin (deg) | Macro, no mismatch (C) |
+|---|---|---|---|---|---|---|---|
+| sf_cold (sf, 1.62 V, -40 C, R and C low) | +11.18, +2.23 | 130, 64 | +6.6 | 0.7 % | 0.0129 | 60.3 | 9.76 |
+| fs_hot (fs, 1.98 V, 125 C, high) | -2.54, -3.80 | 41, 31 | -4.7 | 43.2 % | 0.0211 | 68.2 | 3.74 |
+| ff_cold (ff, 1.98 V, -40 C, high) | -4.33, -3.51 | 24, 21 | -5.5 | 27.7 % | 0.0304 | 62.9 | 3.69 |
+| ss_hot (ss, 1.98 V, 125 C, low) | +17.28, +3.97 | 210, 94 | +12.2 | 1.7 % | 0.0196 | 63.1 | 16.31 |
+
+The reference's headroom held at every crossing (y_headroom 0.69 V at least, at sf_cold). ring_drift misses its 0.03 %/C at ff_cold (0.0304 %/C), as at ff_hot.
+
 ## 4. Attempts on rows not met
 
 Each attempt on a row that is still unmet is recorded here, with its figure.
