@@ -284,6 +284,8 @@ Moving the clamp ahead of the switch cut the previous buffer's coupling to the n
 
 The review of the drawn ring traced most of its error to the inverter that reads each node, whose two thresholds add to more than vreg at ss, -40 C (design review, DR15 to DR28). ringchar now prints the figures that explain its trimmed error at -40, 25, 85 and 125 C: the node voltage at the detector's midway crossing on rising and falling nodes (the detector's own output and the stage output buf1), the share of the stage source's charge that reaches the node before its trip, the source's current against iring, the charge to the trip, the bows of those three against their own 25 and 85 C chord in degrees, the response times, the slew of every stage-1 net against the node's ramp at -40 C, the overdrive of each device that reads the node, and the current from vreg. On the present drawn ring at tt (ringchar, extracted ring) the first inverter's window is 71 mV at -40 C and 37 mV at 25 C, the share bows by +10.3 C and the charge to the trip by -6.9 C at -40 C, and their sum with the ratio's bow is +4.0 C, against the ring's own +5.35 C.
 
+The bench's figures were checked at half its time step on the same ring (0.2 ns against 0.4 ns, scratch rerun of ringchar's deck, tt, extracted ring). The trimmed error moved from +5.35 to +5.43 C at -40 C and from -1.33 to -1.47 C at 125 C, f at 25 C by 0.008 %, the first inverter's window by 0.2 and 0.7 mV at -40 and 25 C, the share at 25 C by 0.1 point and the summed bows at -40 C from +3.99 to +4.03 C. The share's and the charge's own bows moved by 0.8 C each in opposite directions, because each is a small difference of integrals over the ramp, so only their sum is read as a figure.
+
 Six detector forms were built as study netlists on the switched stage of the review (sources behind rail-side switches, a MIM node and held-on switch copies in the bias legs), with an estimated wiring of 5 fF on each node, 4 fF on each other net and 15 fF on the ring's return, and measured on ringchar with the schematic ring. The results are given in the following table, trimmed errors at -40 and 125 C.
 
 | Form | Detector | tt (C) | ss_cold (C) | ff_hot (C) | f at 25 C, tt (MHz) | Ring current, tt (uA) | Window at -40 C, tt | Slowest edge against the node, ss, -40 C | Leakage at ff_hot, 125 C | Start from zero state |
