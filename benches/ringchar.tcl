@@ -87,7 +87,8 @@ foreach device $devices {
 }
 
 # A stage source has its gate on a bias net (a name with no stage number)
-# and its channel on the node or one device away from it.
+# and its channel on the node or one device away from it. A source drawn
+# as parallel units is the sum of its units.
 set nearNode [list node1]
 foreach device $onNode {
     foreach net [list [lindex $device 2] [lindex $device 4]] {
@@ -107,10 +108,10 @@ foreach type {pfet nfet} {
             lappend found $device
         }
     }
-    if {[llength $found] != 1} {
-        error "ringchar: stage 1 has [llength $found] $type sources, not one: [lmap device $found {lindex $device 0}]"
+    if {[llength $found] == 0} {
+        error "ringchar: stage 1 has no $type source"
     }
-    set stageSource($type) [lindex $found 0]
+    set stageSource($type) $found
 }
 
 # The detector's output is the net that the node's readers drive.
@@ -131,7 +132,7 @@ set probes [list v(xring.buf0) v(xring.$detector)]
 foreach net $stageNets {
     lappend probes v(xring.$net)
 }
-foreach device [concat $onNode [list $stageSource(pfet) $stageSource(nfet)]] {
+foreach device [concat $onNode $stageSource(pfet) $stageSource(nfet)] {
     lappend probes [probe $device id]
 }
 foreach device $readers {

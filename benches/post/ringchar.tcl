@@ -173,7 +173,10 @@ foreach temperature $temperatures {
         set delivered [lmap total $delivered out [out_of_node $device $rows] {expr {$total - $out}}]
     }
     foreach {direction type sign} {rise pfet 1 fall nfet -1} {
-        set source [lmap value [measure::column $rows [column_of [probe $stageSource($type) id]]] {expr {abs($value)}}]
+        set source [lmap value $times {expr {0.0}}]
+        foreach unit $stageSource($type) {
+            set source [lmap total $source value [measure::column $rows [column_of [probe $unit id]]] {expr {$total + abs($value)}}]
+        }
         set shares {}
         set ratios {}
         set charges {}
