@@ -221,6 +221,27 @@ The first floorplan had a core of 49 x 49 um. Synthesis gave 2111 um2 of cells, 
 ### 2.61 The current bench with the routed logic
 With the routed netlist of ts_testmode (185 cells, about 3000 transistors) beside the macro, the current bench ran past its 6 minutes at tt. A 1 us scratch run of the same deck took 204 s of analysis against 15 s without the logic, with the same 1238 time points: matrix load rose from 10.9 to 118 s and factoring from 2.1 to 51 s. The deck now uses KLU and took 21.5 minutes at tt under sign-off, so the bench is given 45 minutes. It reads 11.42 uA, against 11.43 uA with the clock gate alone, because the idle logic only leaks. The logic is reset for the first 0.5 us, because its registers come out of the operating point in any state.
 
+### 2.62 Bias nodes settling after the ring starts
+Once the ring runs, the macro's supply current rises from 7.0 to 11.5 uA and the pass gate falls from 1.314 to 1.262 V within the first period. vreg, 24 mV low on average over that period, recovers with a time constant of 0.25 us, and the regulator's other nodes with it (probes of the mismatch deck at code 10, every leaf extracted, tt at 27 C). The slow node is the ring's pfet bias xring.vbp, taken against vreg, which settles with 0.8 us at tt and 0.6 us at ss_cold, -40 C. The vreg dip and the ring's source drains, which leave their static levels once the switches run, disturb it by 0.4 mV through the capacitances to vss and the sources' gate-drain capacitance. Its diode carries 0.50 uA at a gm of 4.3 uS into about 2 pF of gates and MIM (operating point, tt), and at 125 C, where the ring current is lower, the frequency settles more slowly. The time constants fitted to the period averages are listed in the following table. The reference's and the trim mirror's nodes (vbp, vbc, vbn, y and the mirror's cascode nodes) move by less than 10 uV.
+
+| Node | tt, 27 C | ss_cold, -40 C | Disturbance |
+|---|---|---|---|
+| vreg | 0.25 us | 0.20 us | 24 mV low over the first period, 0.9 mV low when settled |
+| xldo.pg | within the first period | within the first period | -53 mV at tt, -26 mV at ss_cold |
+| xring.vbp against vreg | 0.8 us | 0.6 us | 0.4 mV at 0.4 us, 0.14 mV high when settled |
+| iring | 0.3 to 0.45 us | 0.3 to 0.4 us | 0.2 mV, back to its operating point |
+| Period | 0.33 to 0.36 us | 0.5 to 0.7 us | 211.2 ns in the first period, 214.5 ns settled (tt) |
+
+Starting from the running values of vreg, the pass gate, the OTA's two nodes, xring.vbp and iring removed the dip (first period 213.8 ns), with either the bench's kick of node0 or the ring's nodes at alternate rails. vbp still stepped by 0.5 mV in the first period and settled with 0.8 us, and the 0.8 to 1.8 us read stayed 0.07 % fast, against 0.15 % from the operating point (tt, code 10, 27 C). Starting from every node voltage of a running read at the same corner, temperature and code, written by wrnodev, left no drift beyond the scatter of a 1 us read, about 0.04 %, from the first period at every corner and temperature of the following table (benches/studies/ring_start.tcl, at the mismatch bench's picked codes 12, 15 and 9). The ring, regulator and output buffer alone gave 0.02 to 0.05 % at tt. The table gives the bias of the trimmed error at -40 and 125 C against the settled start's 0 to 2 us.
+
+| Corner | Settled error | Node-voltage start, 0 to 1 us | Bench, 0.8 to 1.8 us | 1.5 to 2.5 us | 2.5 to 3.5 us |
+|---|---|---|---|---|---|
+| tt | +5.27 and -0.96 C | 0.00 and +0.02 C | -0.21 and -0.19 C | +0.09 and -0.17 C | +0.35 and -0.10 C |
+| ss_cold | +16.40 and +3.95 C | -0.18 and +0.00 C | -0.14 and -0.32 C | -0.08 and -0.11 C | -0.09 and +0.09 C |
+| ff_hot | -4.66 and -2.61 C | -0.04 and +0.05 C | -0.23 and +0.03 C | -0.05 and +0.27 C | -0.04 and -0.12 C |
+
+The bench's read at 125 C is 0.38 to 0.65 % fast and at -40 C 0.02 to 0.05 %, and the 125 C read comes within the 0.04 % scatter only from a start between 2.0 and 2.5 us. From the operating point the trimmed error's bias stays within the reads' own scatter of about 0.2 C from a start at 2.0 us, and a bias under 0.1 C cannot be resolved with 1 us reads. The 0.46 C of design failure 2.49 was partly that scatter, because the 2.5 to 3.5 us read at 25 C stands 0.056 % from the settled start at tt. A start from node voltages needs a settled run at the read's own temperature and code, which no earlier read of the bench provides. The node voltages of the 25 C read, used at 85 and 125 C, left those reads 47 and 73 % fast from 0.8 to 1.8 us, because they also hold the reference's and the trim mirror's gates at their 25 C values (tt, code 12). The drift therefore belongs to the design. A bias leg for xring.vbp at several times the source current would shorten it, and a cascode between each source and its switches would keep the drains' swing off the bias gates.
+
 ## 3. Open concerns
 
 ### 3.1 Curvature of the frequency
