@@ -184,7 +184,7 @@ The generator clamps a MIM to its 2 um minimum side, while the rule allows 1 um.
 The first ring floorplan put 12.7 fF of wiring on each node. Moving the node capacitors under the vss rail, keeping node and mid a track apart and moving iring, vbp and the held-on gates onto metal3 tracks brought it to about 8 fF a node. The buffer nets still carry about 15 fF each and the buf4 net, which closes the ring along its 345 um length, 38 fF, so the extracted core runs at 2.83 MHz at tt against 4.83 MHz on the schematic (core configuration, macro bench). The node capacitor must be resized against the extracted layout, or the ring folded to shorten the return.
 
 ### 2.49 Regulator still settling in the reads
-A whole-macro read starts from the operating point, where the ring draws no switching current. Once the ring runs, vreg dips by about 40 mV on average and recovers with the regulator's time constant of about 0.5 us, and the period follows vreg. At tt and code 11 the 0.8 to 1.8 us window of the mismatch bench reads 0.03 % fast at -40 C, 0.21 % at 85 C and 0.52 % at 125 C against a 3 to 4.5 us window, which turns 1.67 C of trimmed error into 1.93 C (scratch runs of the mismatch deck, 4.5 us, tt and ss_cold). At ss_cold the error is 13.5 C in either window. The window is kept because each settled microsecond costs about 14 s, and its bias makes the figure pessimistic at tt. Starting the reads from a node snapshot of a coarse run (trtol 7, reltol 1e-3) did not help, because the coarse ring runs at another frequency and the regulator settles again from there (0.25 % still to go at 125 C after 0.3 us). The bias was measured again at each corner with the bench's deck and its reads run to 3.5 us (scratch runs of the mismatch deck, no mismatch, every leaf extracted). The error at -40 and 125 C read 5.06 and -1.15 C at tt from 0.8 to 1.8 us, 5.39 and -1.13 C from 1.8 to 2.8 us and 5.52 and -1.03 C from 2.5 to 3.5 us; 16.26 and 3.64, 16.04 and 3.94, 16.27 and 3.80 C at ss_cold; -4.89 and -2.58, -5.00 and -2.32, -5.12 and -2.39 C at ff_hot. The bias of the bench's window is therefore up to 0.46 C (tt, -40 C), and even the model bench's 1.8 to 2.8 us window stands 0.13 C from the later one, because the period still drifts by about 0.2 % between 1.7 and 3.4 us (scratch run of the macro deck, tt). A read from 2.5 us would add about 90 CPU-minutes to a run already over its budget, so the window is kept, its bias is listed on the pending list, and the reads are to be revisited with the new ring, whose load on vreg sets the dip.
+A whole-macro read starts from the operating point, where the ring draws no switching current. Once the ring runs, vreg dips by about 40 mV on average and recovers with the regulator's time constant of about 0.5 us, and the period follows vreg. At tt and code 11 the 0.8 to 1.8 us window of the mismatch bench reads 0.03 % fast at -40 C, 0.21 % at 85 C and 0.52 % at 125 C against a 3 to 4.5 us window, which turns 1.67 C of trimmed error into 1.93 C (scratch runs of the mismatch deck, 4.5 us, tt and ss_cold). At ss_cold the error is 13.5 C in either window. The window is kept because each settled microsecond costs about 14 s, and its bias makes the figure pessimistic at tt. Starting the reads from a node snapshot of a coarse run (trtol 7, reltol 1e-3) did not help, because the coarse ring runs at another frequency and the regulator settles again from there (0.25 % still to go at 125 C after 0.3 us). The bias was measured again at each corner with the bench's deck and its reads run to 3.5 us (scratch runs of the mismatch deck, no mismatch, every leaf extracted). The error at -40 and 125 C read 5.06 and -1.15 C at tt from 0.8 to 1.8 us, 5.39 and -1.13 C from 1.8 to 2.8 us and 5.52 and -1.03 C from 2.5 to 3.5 us; 16.26 and 3.64, 16.04 and 3.94, 16.27 and 3.80 C at ss_cold; -4.89 and -2.58, -5.00 and -2.32, -5.12 and -2.39 C at ff_hot. These differences mix the bias with the scatter of 1 us reads, and design failure 2.62 measures the bias against a settled start, up to 0.32 C. A read from 2.5 us would add about 90 CPU-minutes to a run already over its budget, so the window is kept and its bias is listed on the pending list.
 
 ### 2.50 Ring drift read at the default trtol
 At trtol 7 the ringdrift bench's frequency stepped by 2.2 % between -10 and 5 C at ff_hot, while its neighbours moved by 0.05 %, and the drift of 0.0328 %/C was partly that step. At trtol 1 the curve is smooth and reads 0.0334 %/C (ringdrift, ff_hot, schematic ring). The bench now runs at trtol 1 and reads from 1 to 2.5 us, within 0.05 % of a 3 to 5 us read, in 161 s alone at ff_hot.
