@@ -307,7 +307,7 @@ The review of the drawn ring traced most of its error to the inverter that reads
 
 The bench's figures were checked at half its time step on the same ring (0.2 ns against 0.4 ns, scratch rerun of ringchar's deck, tt, extracted ring). The trimmed error moved from +5.35 to +5.43 C at -40 C and from -1.33 to -1.47 C at 125 C, f at 25 C by 0.008 %, the first inverter's window by 0.2 and 0.7 mV at -40 and 25 C, the share at 25 C by 0.1 point and the summed bows at -40 C from +3.99 to +4.03 C. The share's and the charge's own bows moved by 0.8 C each in opposite directions, because each is a small difference of integrals over the ramp, so only their sum is read as a figure.
 
-Six detector forms were built as study netlists on the switched stage of the review (sources behind rail-side switches, a MIM node and held-on switch copies in the bias legs), with an estimated wiring of 5 fF on each node, 4 fF on each other net and 15 fF on the ring's return, and measured on ringchar with the schematic ring. The results are given in the following table, trimmed errors at -40 and 125 C.
+Seven detector forms were built as study netlists on the switched stage of the review (sources behind rail-side switches, a MIM node and held-on switch copies in the bias legs), with an estimated wiring of 5 fF on each node, 4 fF on each other net and 15 fF on the ring's return, and measured on ringchar with the schematic ring. The results are given in the following table, trimmed errors at -40 and 125 C.
 
 | Form | Detector | tt (C) | ss_cold (C) | ff_hot (C) | f at 25 C, tt (MHz) | Ring current, tt (uA) | Window at -40 C, tt | Slowest edge against the node, ss, -40 C | Leakage at ff_hot, 125 C | Start from zero state |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -317,6 +317,7 @@ Six detector forms were built as study netlists on the switched stage of the rev
 | A2 | As A, with sources pulsed from the ramp's start to the trip, node keepers, a detector load of about three stage currents gated off while the node is high, and a pull-up on det released before the next ramp | +0.51, -5.39 | +8.77, +1.44 | -24.3, -8.68 | 5.07 | 5.49 | 257 mV (buf), 180 mV (det) | 8.6 (det) | 2.55 uA, 29.7 % | yes at tt and ss_cold, iring after vreg only |
 | C | nfet pair against a shared replica level of 0.82 to 0.91 V, its 2 x iring tail and load switched on from the previous stage's edge until it decides, a keeper and a lead current of an eighth of the tail | -3.16, -0.78 | -2.11, -0.17 | -4.41, +0.38 | 4.62 | 6.72 | 378 mV (out1) | 5.5 (da) | 9.58 uA, 56 % | not settled by 4 us at ss_cold |
 | D | A common-source nfet for rising nodes and a common-gate nfet of the same size for falling nodes, gate at a replica stack of two, loads gated by phase, tristate output | +9.21, +1.88 | +22.4, +4.44 | not run | 4.78 | 4.44 | 453 mV (buf, 27 C, scratch) | 2.4 (common-gate drain) | contention when stopped | slow, several us |
+| A3 | As A, with an extra load of one iring on det, on from the falling ramp's start until the decision | +1.41, +0.43 | +3.14, +1.15 | -0.51, -0.88 | 5.38 | 6.37 | 354 mV (buf), 261 mV (det) | 5.5 (det rising) | 1.93 uA, 25.3 % | yes, both orders |
 | G | As A, with node clamps gated by det, each in series with a phase switch gated by the stage input | +0.24, -0.15 | +1.54, +0.71 | -1.71, -1.98 | 4.78 | 5.73 | 620 mV (buf), 409 mV (det) | 2.2 (clamp middle net), 3.2 (det rising) | 2.08 uA, 30.1 % | yes, both orders, within 3.1 us at ss_cold |
 
 The present ring's row is its schematic as it stood before its estimated wiring was added, with no node MIM, so it runs at 9 MHz. Form B's detector decides only after the node has reached its rail, because each of its three internal nets is charged by a 0.5 to 1 uA tail through 6 to 12 fF, and its input pair has 0.03 V of overdrive at ss, -40 C. A tail of 1 uA narrowed its window to 0.83 V at 7.4 uA of ring current, so a form with continuous tails cannot afford fast edges. Form A's rising trip is fast, because the nfet turns on with the node, but on a falling node the nfet turns off and det is then charged by the 1 uA load alone, so the node runs 0.2 to 0.3 V past its static trip, where the nfet's overdrive is -0.18 V. Its window hardly moves with the regeneration ratio (0.47 to 0.57 V for ratios of 0.5 to 2) and shrinks with the load current. Its spread between corners, +1.29 C at ss_cold and -1.61 C at ff_hot against tt, is twice the 0.8 C allowed. At ff_hot with iring absent, vbp rises to vreg and the low-threshold sources leak, and a low node drifts up to 0.34 V. Form A2 pulsed its sources and gated its detector, and read worse everywhere: its stage-to-bias current ratio moved from 1.09 to 1.20 over temperature at tt, because its bias devices were stacks of short units, and its falling response grew from 2.7 to 4.8 ns with temperature. Its first attempt at sources of 10 to 11 um2 lost 16 to 25 fC from the node at every ramp start into the opposite source's channel, which re-forms whenever the node returns to its rail, so a rail-side switch and sources sized for mismatch conflict unless the sources' terminals stop swinging. Form C's gated pair meets the overdrive rule (0.23 and 0.17 V at ss, -40 C) and its output out1 slews at 21 times the node, but the pair still takes 3 to 5 ns to decide at 2 x iring, and its internal node da is a 5.5 times ramp; its window drifts by 10 to 25 mV over temperature, which is its 2 to 4 C.
@@ -330,15 +331,16 @@ The window at the stage output (the node voltage at buf1's midway crossing, risi
 | B | 1196 | 1176 | 1198 | 1193 | +0.030 at the level |
 | C | 378 | 368 | 371 | 357 | +0.23, +0.17 |
 | D | not run | 453 at 27 C | 592 | 495 | -0.10 at the static trip |
+| A3 | 354 | 347 | 361 | 351 | +0.328, -0.032 |
 | G | 620 | 641 | 602 | 614 | +0.336, -0.264 |
 
 Form D's replica needs two stacked Vgs, 1.45 V at ss, -40 C for a W 0.42 L 1 nfet_01v8_lvt with 0.1 V of overdrive at 1 uA, which vreg cannot hold, so its detectors ran at 0.25 uA below threshold (-0.10 V of overdrive), and their output overshoot fell from 592 to about 400 mV of node voltage over -40 to 125 C at ss_cold. Its common-gate device discharges its output through the node, which caps that edge near the stage current and left 63 to 74 % of the falling charge on the node, and its W 4 detectors put about 64 fF of devices on a node of 22 fF of MIM and wiring.
 
-Form G snapped the node to its rail once det moved, which overdrives the detector but cannot speed det's rise on a falling node, because the detector nfet is already off there and det is still charged by the load alone (0.12 V/ns with or without the clamp). Form A was rerun on the present bench at the three corners beside it, and the bows carry its corner spread. Of A's +1.29 C at ss_cold against tt, +0.95 C is the bow of the ratio of the pfet stage source to iring, and of its -1.61 C at ff_hot, -1.76 C; the share and the charge together move by 0.15 C or less. The pfet source's ratio to iring climbs from 1.94 to 2.22 over -40 to 125 C at tt and from 1.99 to 2.35 at ff_hot, while the nfet's stays flat. The pfet bias diode's drain sits at its own gate voltage, which falls as the temperature rises, while the stage sources' drains follow the node's ramp, so channel-length modulation is the likely cause, not yet tested. That term belongs to the stage and its bias leg, not to the detector, and needs the diode's drain held where the sources' drains sit during the ramp, or cascoded sources.
+Form G snapped the node to its rail once det moved, which overdrives the detector but cannot speed det's rise on a falling node, because the detector nfet is already off there and det is still charged by the load alone (0.12 V/ns with or without the clamp). Form A was rerun on the present bench at the three corners beside it, and the bows carry its corner spread. Of A's +1.29 C at ss_cold against tt, +0.95 C is the bow of the ratio of the pfet stage source to iring, and of its -1.61 C at ff_hot, -1.76 C; the share and the charge together move by 0.15 C or less. The pfet source's ratio to iring climbs from 1.94 to 2.22 over -40 to 125 C at tt and from 1.99 to 2.35 at ff_hot, while the nfet's stays flat. The pfet bias diode's drain sits at its own gate voltage, which falls as the temperature rises, while the stage sources' drains follow the node's ramp, so channel-length modulation is the likely cause, not yet tested. Form A3 confirmed it: its gated load narrowed the window to 261 mV at det and sped det's rise to 5.5 times the node, but the ratio's bow moved by less than 0.1 C, while the falling ramp's charge, whose bow had partly cancelled the ratio's slope, shrank with the window, so the trimmed error grew with the load (1.41, 3.14 and -0.51 C with one iring, 2.72, 5.45 and +0.43 C with two). That term belongs to the stage and its bias leg, not to the detector, and needs the diode's drain held where the sources' drains sit during the ramp, or cascoded sources.
 
 A layout of form A's first cut was drawn on a branch outside main to learn its wiring (DRC and LVS clean, in the core too, Magic and KLayout). Its node carried 6.8 fF of wiring against the 5 fF estimate, but each buffer output, which gates ten switches, carried 16.2 fF against 4 fF, and the return from stage 4 to stage 0 carried 38.2 fF against 15 fF (signoff extract). A form's wiring estimate must therefore count its switch gates' fan-out.
 
-Form A's netlist is kept as benches/studies/ring_form_a.spice; the other forms' netlists were not kept. No form meets the ring's own trimmed error at every corner with its corner spread. Form A, the best, holds 0.27 C at tt but spreads by +1.29 and -1.61 C, and its falling-node detection is a current-limited edge. Every form measured so far pays for a fast decision with a continuous or gated current of several uA against a window that moves with temperature, so the ring is left as it is, with its row pending.
+Form A's netlist is kept as benches/studies/ring_form_a.spice; the other forms' netlists were not kept. No form meets the ring's own trimmed error at every corner with its corner spread. Form A, the best, holds 0.27 C at tt but spreads by +1.29 and -1.61 C, and its falling-node detection is a current-limited edge. Every form measured so far pays for a fast decision with a continuous or gated current of several uA against a window that moves with temperature, and the forms built on form A's stage carry its pfet ratio bow, so the next attempt starts at the stage's bias leg. The ring is left as it is, with its row pending.
 
 ### 3.7 Crossing corners
 
@@ -364,7 +366,7 @@ Each attempt on a row that is still unmet is recorded here, with its figure.
 | trimmed_error_nominal, mismatch_trim_error, ring_trim_error | 3 | New ring stage: three forms of the plan and two variants of the steered form compared on ringchar, the steered form with pre-set drains and clamps kept (section 3.1) | 1.81 C at tt, 13.70 C at ss_cold, 7.46 C at ff_hot (trimmed, no mismatch); ring alone 2.03, 11.18 and 5.28 C; unmet |
 | trimmed_error_nominal | 4 | Seven resizings of the steered ring: wider first inverter, lighter second inverter, smaller or larger node MIM, higher stage current, standard-threshold or longer MRP and MSP | Best within the current limit 10.27 C worst (ff_hot), but ring_drift rose to 0.039 %/C at tt, so the kept ring is that of attempt 3; a standard-threshold MRP alone read 0.26 C at ss_cold but -19.6 C at ff_hot; unmet |
 | ring_trim_error, trimmed_error_nominal | 5 | Drawn ring wiring shortened and the node MIM removed (section 3.5) | Ring alone 5.35 C at tt on the extracted ring, against 2.18 C on the schematic ring; whole macro 4.93 C at tt with every leaf extracted (mismatch bench, no mismatch); unmet |
-| ring_trim_error | 6 | Six detector forms on a switched stage with a MIM node, on the schematic with estimated wiring (section 3.6) | Best form A: +0.27 C at tt, +1.55 C at ss_cold, -1.35 C at ff_hot, outside the 0.8 C spread and with a falling-node edge of 3.3 times the node's ramp; the drawn ring is unchanged at 5.35 C at tt; unmet |
+| ring_trim_error | 6 | Seven detector forms on a switched stage with a MIM node, on the schematic with estimated wiring (section 3.6) | Best form A: +0.27 C at tt, +1.55 C at ss_cold, -1.35 C at ff_hot, outside the 0.8 C spread and with a falling-node edge of 3.3 times the node's ramp; the drawn ring is unchanged at 5.35 C at tt; unmet |
 | ring_drift | 3 | First ring against the steered ring (section 3.1) | The first ring met it with 0.022 %/C but read 18.6 C of trimmed error at ss_cold, so the steered ring was kept with 0.0328 %/C at ff_hot; unmet |
 | ring_drift | 4 | Seven resizings of the steered ring (the row above for trimmed_error_nominal) | 0.039 %/C at tt in the best for trimmed error; unmet |
 | ring_drift | 5 | Bench at trtol 1 (design failure 2.50), then the drawn ring with shorter wiring and no node MIM | 0.0334 %/C on the schematic ring, 0.0310 %/C on the drawn ring at ff_hot (0.0263 at tt); unmet |
