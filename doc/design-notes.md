@@ -406,6 +406,8 @@ The benches sum to 16,788 s, 279.8 CPU-minutes, before the faults. The model ben
 
 In the run of commit a487b50 the macro's configuration also ran ringchar at its three corners, in 725 s, on the same extracted ring as the drawn ring's own configuration (770 s), and the whole run took 219.6 CPU-minutes. The macro's configuration no longer runs it. The run before, of commit f046b5a with the ring from its schematic, summed to about 13,500 s of benches, with the trimmed bench at 6371 s and the mismatch bench at 1212 s, which the mismatch bench now replaces.
 
+The `.ci/run` of commit cdf434d on a clean clone, with no other work on the machine, took 50 minutes on 8 cores and exited 0 (SIGNOFF OPEN for the macro and the ring, PASS for the other blocks and the core). Its bench times, as benches/times.tcl printed them, were mismatch 4941 s (33 runs), startup 1143 s, model 1106 s, supply 921 s, tempco 819 s, ringchar 620 s (ring configuration), testmode 618 s, current 592 s, ringdrift 288 s, fcode 247 s, regloop 231 s, refstart 227 s, flow 125 s, macro 29 and 22 s (macro and core), logic 12 s and under 10 s for each block bench, 11,961 s or 199.4 CPU-minutes before the faults. The faults' reruns and the layout checks are not in that sum, and the user time of the whole run was not measured, so the budget is not shown met. ringchar's new figures added no simulation (207 s a corner against about 257 s in the run of a487b50).
+
 ### 5.1 Attempts on the CPU budget
 
 The bench times that the .ci/run of commit fb6db7f printed sum to 11,795 s, 196.6 CPU-minutes, within the budget of 200, but those of bef0aaa, with the same benches, sum to 218.8, with 204.1 CPU-minutes of user time for the whole run including layout, checks and unit tests. The trim's 163 s a sample is still five times its share of about 30 s, and the total moves by about 10 % from run to run on this machine. A whole-macro read costs about 14 s of one core for each simulated microsecond at tt (scratch run of the mismatch deck at 125 C, KLU, one thread). Of its 13.5 s of analysis, 10.1 s is device evaluation, where the reference's and the trim mirror's unit arrays hold 426 of the 580 transistors, 112 of them dummies, and each time point takes about six Newton iterations with a quarter of the points rejected. Each read needs about 1 us for the regulator to settle (design failure 2.49), so a sample's five reads cannot come near 30 s.
