@@ -39,7 +39,7 @@ foreach netlist [lsort [glob [file join $root build cells *.spice]]] {
     set drawn [file exists [file join $root layout [file rootname [file tail $netlist]].tcl]]
     if {$view eq "extracted" && $drawn} {
         if {![file exists $extracted]} {
-            error "tb: no extracted netlist $extracted; run make pex first"
+            error "tb: no extracted netlist $extracted; run make extract first"
         }
         set netlist $extracted
     }

@@ -128,6 +128,8 @@ foreach temperature $temperatures {
         measure::figure detector_rise_v_$name $rise
         measure::figure detector_fall_v_$name $fall
         measure::figure detector_window_mv_$name [expr {1e3 * ($rise - $fall)}]
+    } else {
+        measure::figure detector_swing_v_$name [expr {$high - $low}]
     }
     lassign [measure::trips $times $node $output $half $from $to] rise fall
     measure::figure trip_rise_v_$name $rise
