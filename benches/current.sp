@@ -1,5 +1,7 @@
 * current.sp  Macro supply current with the logic idle
 * ------------------------------------------------------------------------------
+* current.tcl runs this deck at code 10 and at the code that the part picks
+* at 25 C, with the code and the file name edited in.
 
 .include lib/drive.sp
 .include ../spice/yuctsense.spice

@@ -19,19 +19,7 @@ proc read_at {code} {
 }
 
 # ---------------------------------------------------------------- search
-set first [read_at 10]
-set code [trim::frequency_code $first $nominal]
-set check [expr {$code == 10 ? $first : [read_at $code]}]
-set other [trim::neighbour $code $check $nominal]
-set chosen $code
-set frequency $check
-if {$other != $code} {
-    set otherFrequency [read_at $other]
-    set chosen [trim::better_code $nominal $code $check $other $otherFrequency]
-    if {$chosen == $other} {
-        set frequency $otherFrequency
-    }
-}
+lassign [trim::pick_code read_at $nominal] chosen frequency first
 
 measure::figure read_mhz [expr {$first / 1e6}]
 measure::figure code $chosen

@@ -200,14 +200,11 @@ foreach point $points {
 measure::figure fit_residual_c [expr {$worst / $slope}]
 
 # ---------------------------------------------------------------- production trim of the model
-set first [frequency_of [lindex [model_reads code10 [list [list 25 $vdd 10]]] 0]]
-set code [trim::frequency_code $first $nominal]
-set check [frequency_of [lindex [model_reads check [list [list 25 $vdd $code]]] 0]]
-set other [trim::neighbour $code $check $nominal]
-if {$other != $code} {
-    set otherFrequency [frequency_of [lindex [model_reads other [list [list 25 $vdd $other]]] 0]]
-    set code [trim::better_code $nominal $code $check $other $otherFrequency]
+proc model_read_at {code} {
+    global vdd
+    return [frequency_of [lindex [model_reads pick_$code [list [list 25 $vdd $code]]] 0]]
 }
+set code [lindex [trim::pick_code model_read_at $nominal] 0]
 measure::figure code $code
 
 set trimReads [model_reads trim [list [list 25 $vdd $code] [list 85 $vdd $code]]]

@@ -14,7 +14,7 @@ namespace eval trim {
     variable closestReads  20.0
     variable roundingSpan  100
     variable roundingLimit 0.1
-    namespace export frequency_code neighbour better_code read_file words_from_reads \
+    namespace export frequency_code neighbour better_code pick_code read_file words_from_reads \
                      words_from_files temperature
 }
 
@@ -57,6 +57,26 @@ proc trim::better_code {nominal code frequency other otherFrequency} {
         return $other
     }
     return $code
+}
+
+# The first insertion's code search: a read at code 10 gives the code, a read
+# at that code is checked against its neighbour on the nominal side, and the
+# nearer of the two is kept. read is a command prefix that takes a code and
+# returns the part's frequency at it. Returns the code, its frequency and
+# the code-10 read.
+proc trim::pick_code {read nominal} {
+    set first [{*}$read 10]
+    set code [frequency_code $first $nominal]
+    set frequency [expr {$code == 10 ? $first : [{*}$read $code]}]
+    set other [neighbour $code $frequency $nominal]
+    if {$other != $code} {
+        set otherFrequency [{*}$read $other]
+        if {[better_code $nominal $code $frequency $other $otherFrequency] == $other} {
+            set code $other
+            set frequency $otherFrequency
+        }
+    }
+    return [list $code $frequency $first]
 }
 
 # ---------------------------------------------------------------- one read

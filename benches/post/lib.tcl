@@ -52,10 +52,10 @@ proc check_operating_point {log} {
 }
 
 # ---------------------------------------------------------------- command benches
-# Runs benches/DECK.sp on this corner's header and netlist as the run file
-# NAME.sp, after each regular expression of edits has replaced its line.
-# Returns the path of the ngspice log.
-proc run_deck {deck name {edits {}}} {
+# Writes benches/DECK.sp on this corner's header and netlist as the run file
+# NAME.sp, after each regular expression of edits has replaced its line, and
+# starts ngspice on it. Returns the run for finish_deck.
+proc start_deck {deck name {edits {}}} {
     set root [pwd]
     set channel [open [file join $root benches $deck.sp] r]
     set text [read $channel]
@@ -78,15 +78,29 @@ proc run_deck {deck name {edits {}}} {
 
     set log [run_file $name.log]
     cd [setting DIR]
-    set failed [catch {exec ngspice -b $path > $log 2>@1} message]
+    set failed [catch {open |[list ngspice -b $path >& $log] w} run]
     cd $root
     if {$failed} {
+        error "post: ngspice did not start on $name: $run"
+    }
+    return [list $run $name $log]
+}
+
+# Waits for a run of start_deck to end. Returns the path of its ngspice log.
+proc finish_deck {run} {
+    lassign $run channel name log
+    if {[catch {close $channel} message]} {
         error "post: ngspice failed on $name: $message"
     }
     if {[regexp -line {^\s*(Error|ERROR)\b.*$} [read_log $log] line]} {
         error "post: ngspice on $name: $line"
     }
     return $log
+}
+
+# Runs one deck as start_deck writes it, to its end.
+proc run_deck {deck name {edits {}}} {
+    return [finish_deck [start_deck $deck $name $edits]]
 }
 
 # Times and one column of a wrdata file, the column counted from 1.

@@ -64,4 +64,42 @@ test better-garbled {a garbled check read fails} -body {
     trim::better_code 5.0e6 12 5.2e6 11 x
 } -returnCodes error -match glob -result {*not a frequency*}
 
+# ---------------------------------------------------------------- code search
+# A part whose frequency is known at every code: 5 MHz x units / 28 at
+# code 10's 28 units, times speed, and the codes that were read.
+proc fake_part {speed code} {
+    lappend ::readCodes $code
+    return [expr {$speed * 5.0e6 * (18 + $code) / 28.0}]
+}
+
+test pick-nominal {a nominal part keeps code 10 against code 11} -body {
+    set ::readCodes {}
+    list [lindex [trim::pick_code {fake_part 1.0} 5.0e6] 0] $::readCodes
+} -result {10 {10 11}}
+
+test pick-slow {a part 7 % slow picks code 12 against code 13} -body {
+    set ::readCodes {}
+    lassign [trim::pick_code {fake_part 0.93} 5.0e6] code frequency first
+    list $code [format %.4f [expr {$frequency / 1e6}]] [format %.4f [expr {$first / 1e6}]] $::readCodes
+} -result {12 4.9821 4.6500 {10 12 13}}
+
+test pick-neighbour {a check read off nominal takes the nearer neighbour} -body {
+    # The part's code step at code 12 is 3.6 %, but the read at code 12 is
+    # 5.10 MHz because the part is not linear in units; code 11 reads 4.98.
+    proc bent_part {code} {
+        lappend ::readCodes $code
+        return [dict get {10 4.65e6 12 5.10e6 11 4.98e6} $code]
+    }
+    set ::readCodes {}
+    list {*}[lrange [trim::pick_code bent_part 5.0e6] 0 1] $::readCodes
+} -result {11 4.98e6 {10 12 11}}
+
+test pick-dead {a dead ring at code 10 fails} -body {
+    trim::pick_code {apply {code {return 0}}} 5.0e6
+} -returnCodes error -match glob -result {*not a frequency*}
+
+test pick-garbled-check {a garbled check read fails} -body {
+    trim::pick_code {apply {code {expr {$code == 10 ? 4.65e6 : "x"}}}} 5.0e6
+} -returnCodes error -match glob -result {*not a frequency*}
+
 cleanupTests
