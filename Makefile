@@ -102,7 +102,7 @@ corners: netlist layout
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(CORE:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/layout/%.gds: layout/%.tcl
-	@mkdir -p $(BUILD)/layout
+	@mkdir -p $(BUILD)/layout && rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	@test -f $@ || { cat $(BUILD)/layout/$*.log; echo "layout: no GDS for $*"; exit 1; }
 

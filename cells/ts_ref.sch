@@ -21,13 +21,13 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vbn}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {M2 follower puts VGS1 across R} 40 -20 0 0 0.2 0.2 {}
 T {wide, 0.1 V above X at ss_cold} 40 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1[9:0] L=2.8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1[4:0] L=2.8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=y}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-T {M1 W 50 L 2.8 puts VGS1 near 0.38 V at 1 uA.} 40 180 0 0 0.2 0.2 {}
-T {Ten units sit nearer moderate inversion, which} 40 200 0 0 0.2 0.2 {}
+T {M1 W 25 L 2.8 puts VGS1 near 0.38 V at Iref / 2,} 40 180 0 0 0.2 0.2 {}
+T {0.1 uA a unit, nearer moderate inversion, which} 40 200 0 0 0.2 0.2 {}
 T {cuts the curvature of Iref, and L 2.8 balances} 40 220 0 0 0.2 0.2 {}
 T {the trimmed error at -40 C against 125 C} 40 240 0 0 0.2 0.2 {}
 T {Resistor, 12 segments and end dummies} 280 -440 0 0 0.3 0.3 {}
@@ -101,20 +101,21 @@ C {devices/lab_pin.sym} 620 -180 0 0 {name=l55 lab=a3}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l56 lab=vbc}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 620 -150 0 0 {name=l58 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M4[27:0] L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M4[13:0] L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l60 lab=vbp}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l61 lab=a4}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l62 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=M4C[27:0] L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=M4C[13:0] L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -180 0 0 {name=l63 lab=a4}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l64 lab=vbc}
 C {devices/lab_pin.sym} 820 -120 0 0 {name=l65 lab=y}
 C {devices/lab_pin.sym} 820 -150 0 0 {name=l66 lab=vdd}
-T {28 trim units each, 36 nA a unit.} 580 -80 0 0 0.2 0.2 {}
+T {M3 28 trim units, 36 nA a unit; M4 14, so M1's} 580 -100 0 0 0.2 0.2 {}
+T {branch carries Iref / 2 (0.5 uA less supply)} 580 -80 0 0 0.2 0.2 {}
 T {Unit W 16 L 2 is ts_trim's own: 32 um2 gives} 580 -60 0 0 0.2 0.2 {}
-T {1.0 mV a unit, 0.28 mV between groups of 28} 580 -40 0 0 0.2 0.2 {}
-T {Cascode W 8 L 1, also ts_trim's} 580 -20 0 0 0.2 0.2 {}
+T {1.0 mV a unit, 0.33 mV between M3 and M4} 580 -40 0 0 0.2 0.2 {}
+T {Cascode W 8 L 1, also ts_trim's, one a unit} 580 -20 0 0 0.2 0.2 {}
 T {Cascode bias} 1080 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M7[1:0] L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -330 0 0 {name=l67 lab=vdd}

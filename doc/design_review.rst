@@ -365,3 +365,9 @@ None of these findings eases a row.
      - A node that is mostly MIM, with device capacitance at most 0.3 of
        it.
      - ringchar's charge to the trip and its bow; ring_trim_error.
+   * - DR29
+     - tt, 1.8 V, 27 C. At the picked code 12 with 50 fF on fout the idle
+       current read 12.14 uA; the bench read code 10 only.
+     - minor
+     - The bench reads the picked code too; M1's branch carries Iref / 2.
+     - idle_current, idle_current_picked.

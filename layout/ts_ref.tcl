@@ -62,7 +62,7 @@ set pullup [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
 set casbias [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
                  w 0.42 l 8 nf 1 botc 0 viagb 100]
 set core [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
-              w 5 l 2.8 nf 15 botc 0 viagb 100]
+              w 5 l 2.8 nf 10 botc 0 viagb 100]
 set follower [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
                   w 5 l 1 nf 4 botc 0 viagb 100]
 set biasn [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
@@ -79,6 +79,7 @@ set unit_hw 343
 set unit_hh 1731
 set unit_s  229
 set cas_hw  372
+set cas_units 21
 set cas_hh  931
 set pull_hw 6201
 set pull_hh 181
@@ -121,11 +122,12 @@ set array_right [expr {$xa + 31 * 2 * $unit_hw}]
 set channel_x   [expr {$array_right + 300}]
 
 # ---------------------------------------------------------------- mirror array
-# M3 and M4 interleaved and mirrored about the centre column, which holds M7;
-# the second row swaps M3 and M4.  Dummy units ring the two rows.
+# M3 on every other column and M4 or a dummy unit between them; the second
+# row is the first turned about the centre column, which holds M7, so that
+# M3 and M4 share their centroid.  Dummy units ring the two rows.
 set map {
-    34343434343434743434343434343
-    43434343434343734343434343434
+    343D343D343D347D343D343D343D3
+    3D343D343D343D743D343D343D343
 }
 set vdd_track  -1500
 set gate_track 1637
@@ -163,7 +165,7 @@ for {set c 0} {$c <= 31} {incr c} {
         set y [expr {[rowy $r] + $unit_hh}]
         rect metal1 [expr {$x - 23}] [expr {$y - 20}] [expr {$x + 23}] [expr {$y + 20}]
     }
-    if {$x < $xa + 28 * 2 * $cas_hw} {
+    if {$x < $xa + $cas_units * 2 * $cas_hw} {
         rect locali [expr {$x - 40}] [expr {$yc + $cas_hh}] [expr {$x + 40}] $ya
     }
 }
@@ -182,12 +184,12 @@ foreach r {1 2} {
 }
 
 # ---------------------------------------------------------------- cascode row
-# M3C and M4C as two-finger units in ABBA order, sources on the outer strips.
+# M3C and M4C as two-finger units in ABA order, sources on the outer strips.
 set cas_track {vbp -700 y -500 a3 0 a4 200}
-for {set k 0} {$k < 28} {incr k} {
+for {set k 0} {$k < $cas_units} {incr k} {
     set cx [expr {$xa + $cas_hw + 2 * $cas_hw * $k}]
     place $cascode $cx $yc
-    if {[string index ABBA [expr {$k % 4}]] eq "A"} {
+    if {[string index ABA [expr {$k % 3}]] eq "A"} {
         set outer a3
         set inner vbp
     } else {
@@ -202,7 +204,7 @@ for {set k 0} {$k < 28} {incr k} {
     via1 [expr {$cx + 129}] [expr {$yc + 837}]
 }
 set cas_left  [expr {$xa + $cas_hw - 258}]
-set cas_right [expr {$xa + 56 * $cas_hw - 372 + 258}]
+set cas_right [expr {$xa + 2 * $cas_units * $cas_hw - 372 + 258}]
 hwire metal2 [expr {$yc + 837}] 32 $cas_right
 hwire metal2 [expr {$yc + [dict get $cas_track vbp]}] $vbp_x $cas_right
 hwire metal2 [expr {$yc + [dict get $cas_track y]}] $cas_left $cas_right
@@ -259,32 +261,34 @@ proc nfet_source {x yc yb bar} {
     rect metal1 [expr {$x - 23}] [expr {$yc + $bar}] [expr {$x + 23}] [expr {$yc + $yb}]
 }
 
-# M1 (strips 1 to 9 to y) and MSN (strips 11 to 15 to sense) in one diffusion
-set x [expr {$xa}]
-set cxN [expr {$x + 4749}]
+# M1 (fingers 0 to 4, drain strips 0, 2 and 4 to y) and MSN (fingers 5 to
+# 9, drain strips 6, 8 and 10 to sense) in one diffusion, on the odd strips
+# as sources.
+set core_hw 3204
+set cxN [expr {$xa + $core_hw}]
 set yN  [expr {60 + 626}]
 place $core $cxN $yN
-for {set i 0} {$i <= 15} {incr i} {
-    set sx [expr {$cxN + ($i * 2 - 15) * 309}]
-    if {$i % 2 == 0} {
+for {set i 0} {$i <= 10} {incr i} {
+    set sx [expr {$cxN + ($i * 2 - 10) * 309}]
+    if {$i % 2 == 1} {
         nfet_source $sx $yN -531 -620
-    } elseif {$i < 10} {
+    } elseif {$i < 5} {
         via1 $sx [expr {$yN + 200}]
     } else {
         via1 $sx [expr {$yN - 300}]
     }
-    if {$i < 15} {via1 [expr {$sx + 309}] [expr {$yN + 533}]}
+    if {$i < 10} {via1 [expr {$sx + 309}] [expr {$yN + 533}]}
 }
-rect metal1 [expr {$cxN - 4602}] [expr {$yN + 501}] [expr {$cxN + 4602}] [expr {$yN + 547}]
-hwire metal2 [expr {$yN + 533}] [expr {$cxN - 4326}] [expr {$cxN + 4326}]
-hwire metal2 [expr {$yN + 200}] [expr {$cxN - 4017}] [expr {$cxN + 927}]
-hwire metal2 [expr {$yN - 300}] [expr {$cxN + 2163}] [expr {$cxN + 4635}]
-set drop(y)     [list [expr {$cxN - 1854}] [expr {$yN + 200}]]
-set drop(sense) [list [expr {$cxN + 3090}] [expr {$yN - 300}]]
-set drop(vbn)   [list [expr {$cxN - 3090}] [expr {$yN + 533}]]
+rect metal1 [expr {$cxN - 3057}] [expr {$yN + 501}] [expr {$cxN + 3057}] [expr {$yN + 547}]
+hwire metal2 [expr {$yN + 533}] [expr {$cxN - 2781}] [expr {$cxN + 2781}]
+hwire metal2 [expr {$yN + 200}] [expr {$cxN - 3090}] [expr {$cxN - 309}]
+hwire metal2 [expr {$yN - 300}] [expr {$cxN + 618}] [expr {$cxN + 3090}]
+set drop(y)     [list [expr {$cxN - 309}] [expr {$yN + 200}]]
+set drop(sense) [list [expr {$cxN + 2163}] [expr {$yN - 300}]]
+set drop(vbn)   [list [expr {$cxN - 1545}] [expr {$yN + 533}]]
 
 # M2: strips 0, 2, 4 to vbn, 1 and 3 to vbp, gates on y
-set cxF [expr {$cxN + 4749 + 200 + 630}]
+set cxF [expr {$cxN + $core_hw + 200 + 630}]
 place $follower $cxF $yN
 for {set i 0} {$i <= 4} {incr i} {
     set sx [expr {$cxF + ($i - 2) * 258}]
@@ -328,7 +332,7 @@ lappend drop(vbp)   [expr {$cxI - 229}] [expr {$yNI - 31}]
 lappend drop(sense) $cxI [expr {$yNI + 75}]
 
 # Rings onto the vss rail
-foreach {cx hw} [list $cxN 4749 $cxF 630 $cxB 972 $cxI 343] {
+foreach {cx hw} [list $cxN $core_hw $cxF 630 $cxB 972 $cxI 343] {
     foreach dx [list [expr {100 - $hw}] [expr {$hw - 100}]] {via1 [expr {$cx + $dx}] 60}
 }
 

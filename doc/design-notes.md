@@ -7,9 +7,10 @@ Each decision below gives the figure that settled it, with the bench and corner 
 | Block | Decision | Figure | Source |
 |---|---|---|---|
 | ts_ref | Resistor res_high_po, not res_xhigh_po | Slope of Iref -0.383 %/C with res_high_po; -0.331 %/C with res_xhigh_po as ngspice simulates it, -0.109 %/C with the kit's coefficient applied | benches/studies/ref_resistor.sp, tt, schematic |
-| ts_ref | M1 as 10 units of nfet_01v8_lvt W 5 L 2.8, R 375 kohm | Iref's two-point trim error 0.64 C at tt, 0.54 C at ss_cold, 0.74 C at ff_hot, against 1.93, 1.75 and 2.15 C with 32 units of W 5 L 2 (VGS1 0.330 V); Iref 1.0004 uA at tt | benches/studies/ref_curvature.tcl, schematic; refop, tt |
+| ts_ref | M1 at 0.1 uA a unit of nfet_01v8_lvt W 5 L 2.8, R 375 kohm | Iref's two-point trim error 0.64 C at tt, 0.54 C at ss_cold, 0.74 C at ff_hot, against 1.93, 1.75 and 2.15 C with 32 units of W 5 L 2 at 1 uA (VGS1 0.330 V); Iref 1.0004 uA at tt | benches/studies/ref_curvature.tcl, schematic; refop, tt |
+| ts_ref | M1's branch at Iref / 2: M1 5 units, M4 and M4C 14 units each, against M3's and M3C's 28, so that the branch is a half-scale copy of M3's | The reference draws 1.686 uA against 2.185 uA at tt, and Iref is the same to seven digits at -40, 25, 85 and 125 C at tt and ff; with M4C left at 28 units its drain leakage on y moved Iref by 0.13 % at 125 C at tt and 0.16 % at ff. Macro idle current at the picked code 12, 11.484 uA against 11.973 uA | scratch refop decks, schematic; current, tt, extracted leaves with the routed logic |
 | ts_ref | Mirror unit pfet_01v8 W 16 L 2, short and wide | Z - X 0.179 V at ss_cold; W 4 L 4 left 0.10 V | refop, ss_cold, schematic |
-| ts_ref | Start-up sense of half of M1 (5 units now, 16 of 32 before) | A sense of a quarter of M1 lost to the pull-up at ff with high resistors and leaked 117 nA through the injector | scratch, ff high R |
+| ts_ref | Start-up sense MSN of 5 M1 units, sinking Iref / 2 (16 of 32 units before) | A sense of a quarter of Iref lost to the pull-up at ff with high resistors and leaked 117 nA through the injector | scratch, ff high R |
 | ts_ldo | OTA tail of 3 M1 units | 0.33 uA at tt | refop, tt |
 | ts_trim | Mirror offset | iout/Iref sigma 0.42 % with the first reference and 0.57 % with the present one (the same seeds give the mirror other draws), about 0.2 mV referred to a gate, 30 samples | scratch, tt_mm |
 | ts_ldo | Pass device pfet_01v8_lvt W 24 L 1 | pfet_01v8 needs VSG 1.09 V at 5 uA at ss, -40 C, more than 1.62 - 1.2 V; lvt W 16 L 1 leaks 65 nA at ff, 125 C, 1.98 V with VSG = 0, against 1.4 uA for W 40 L 0.5 | scratch, ss and ff |
@@ -219,7 +220,7 @@ At ss_cold the model trimmed at 25 and 85 C read 17.54 C off at -40 C where the 
 The first floorplan had a core of 49 x 49 um. Synthesis gave 2111 um2 of cells, 88 % of it, and the detailed placer could not legalise five registers after the tree was built (DPL-0036 in the CTS step of make flow). The core is now 79.12 x 78.88 um, where the routed cells take 42 %.
 
 ### 2.61 The current bench with the routed logic
-With the routed netlist of ts_testmode (185 cells, about 3000 transistors) beside the macro, the current bench ran past its 6 minutes at tt. A 1 us scratch run of the same deck took 204 s of analysis against 15 s without the logic, with the same 1238 time points: matrix load rose from 10.9 to 118 s and factoring from 2.1 to 51 s. The deck now uses KLU and took 21.5 minutes at tt under sign-off, so the bench is given 45 minutes. It reads 11.42 uA, against 11.43 uA with the clock gate alone, because the idle logic only leaks. The logic is reset for the first 0.5 us, because its registers come out of the operating point in any state.
+With the routed netlist of ts_testmode (185 cells, about 3000 transistors) beside the macro, the current bench ran past its 6 minutes at tt. A 1 us scratch run of the same deck took 204 s of analysis against 15 s without the logic, with the same 1238 time points: matrix load rose from 10.9 to 118 s and factoring from 2.1 to 51 s. The deck now uses KLU and took 21.5 minutes at tt under sign-off. It reads 11.42 uA, against 11.43 uA with the clock gate alone, because the idle logic only leaks. The logic is reset for the first 0.5 us, because its registers come out of the operating point in any state.
 
 ### 2.62 Bias nodes settling after the ring starts
 Once the ring runs, the macro's supply current rises from 7.0 to 11.5 uA and the pass gate falls from 1.314 to 1.262 V within the first period. vreg, 24 mV low on average over that period, recovers with a time constant of 0.25 us, and the regulator's other nodes with it (probes of the mismatch deck at code 10, every leaf extracted, tt at 27 C). The slow node is the ring's pfet bias xring.vbp, taken against vreg, which settles with 0.8 us at tt and 0.6 us at ss_cold, -40 C. The vreg dip and the ring's source drains, which leave their static levels once the switches run, disturb it by 0.4 mV through the capacitances to vss and the sources' gate-drain capacitance. Its diode carries 0.50 uA at a gm of 4.3 uS into about 2 pF of gates and MIM (operating point, tt), and at 125 C, where the ring current is lower, the frequency settles more slowly. The time constants fitted to the period averages are listed in the following table. The reference's and the trim mirror's nodes (vbp, vbc, vbn, y and the mirror's cascode nodes) move by less than 10 uV.
@@ -241,6 +242,14 @@ Starting from the running values of vreg, the pass gate, the OTA's two nodes, xr
 | ff_hot | -4.66 and -2.61 C | -0.04 and +0.05 C | -0.23 and +0.03 C | -0.05 and +0.27 C | -0.04 and -0.12 C |
 
 The bench's read at 125 C is 0.38 to 0.65 % fast and at -40 C 0.02 to 0.05 %, and the 125 C read comes within the 0.04 % scatter only from a start between 2.0 and 2.5 us. From the operating point the trimmed error's bias stays within the reads' own scatter of about 0.2 C from a start at 2.0 us, and a bias under 0.1 C cannot be resolved with 1 us reads. The 0.46 C of design failure 2.49 was partly that scatter, because the 2.5 to 3.5 us read at 25 C stands 0.056 % from the settled start at tt. A start from node voltages needs a settled run at the read's own temperature and code, which no earlier read of the bench provides. The node voltages of the 25 C read, used at 85 and 125 C, left those reads 47 and 73 % fast from 0.8 to 1.8 us, because they also hold the reference's and the trim mirror's gates at their 25 C values (tt, code 12). The drift therefore belongs to the design. A bias leg for xring.vbp at several times the source current would shorten it, and a cascode between each source and its switches would keep the drains' swing off the bias gates.
+
+### 2.63 Idle current read at a code the part never runs at
+The current bench drove the code pins at code 10, where the macro read 11.422 uA, but a trimmed typical part runs at the code that it picks at 25 C, code 12 at tt, where the ring's stages carry 30 units of the trim mirror against 28. A case of the design review read 12.14 uA there, with 50 fF on fout. The bench now picks the code as the first insertion does and reads both codes. On its own conditions it read 11.973 uA at code 12 (current bench, tt, every leaf extracted, routed logic), met by 0.027 uA; the review's case stood 0.17 uA above the bench at both codes (11.59 against 11.422 uA at code 10), so the difference lies in conditions that were not found, not in the code.
+
+The macro's current was taken apart at code 12 with an ammeter on each block's supply (scratch deck, tt, 27 C, every leaf extracted, the clock gate and 45 fF on fout, default trtol): 11.969 uA in all, of which the regulator passes 7.929 uA (7.473 uA to the ring, 0.166 uA to the output buffer's vreg side, about 0.29 uA in its OTA), the reference draws 2.185 uA, the trim mirror 1.072 uA (iring and its base) and the output buffer 0.748 uA from vdd (0.45 uA of it is 50 fF at 1.8 V and 5 MHz). Of the reference's current, the M3 branch carries Iref (1.0 uA), the M1 branch another 1.0 uA, the vbc and gbias legs 77 and 74 nA and the start-up pull-up 34 nA. Only M1's current density matters, because it sets VGS1, so the M1 branch now carries Iref / 2 through 5 M1 units, with 14 units of M4 and M4C against 28 of M3 and M3C. The branch is a half-scale copy of M3's, and Iref is unchanged to seven digits from -40 to 125 C at tt and ff (scratch refop decks, schematic). With M4C left at 28 units, the leakage of its drains on y moved Iref by 0.13 % at 125 C. The macro now reads 11.484 uA at code 12 and 10.927 uA at code 10 (current bench, tt, every leaf extracted, routed logic).
+
+### 2.64 A failed layout script kept the old GDS
+The first run of the redrawn ts_ref stopped on an unset variable, but make reported success, because the rule checked only that build/layout/ts_ref.gds existed, and the old file was still there. LVS then compared the new schematic with the old layout. The rule now deletes the GDS before Magic runs.
 
 ## 3. Open concerns
 
