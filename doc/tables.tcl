@@ -145,7 +145,10 @@ if {[llength $samples] != 30} {
     error "tables: [llength $samples] mismatch samples, not 30"
 }
 set sigma [row_value frequency_sigma "tt, sigma/mean of 30 samples"]
-set idle [row_value idle_current tt]
+# The idle current of a trimmed typical part: the current bench's read at
+# the code that the part picks at 25 C, with fout loaded as in section 3.
+set idleCode [number [bench_figure current tt command.log code]]
+set idle [bench_figure current tt command.log idd_picked_ua]
 
 set frequency [join [list \
     "| Parameter | Conditions | Min | Typ | Max | Unit | Source |" \
@@ -181,7 +184,8 @@ set operation [join [list \
     [line "Reference start-up" "1 us ramp" [spread [rows reference_startup " tramp=1e-06"]] us $leaves] \
     [line "Regulator phase margin" "ring as load" [spread [rows regulator_phase_margin]] deg $leaves] \
     [line "Count error" "10 us window, against the simulated frequency" [spread [rows count]] counts "$leaves with the RTL"] \
-    [line "Supply current" "logic idle, 1.8 V, 27 C" [list - $idle -] uA "$leaves with the routed logic, tt"] \
+    [line "Supply current" "logic idle, 1.8 V, 27 C, code $idleCode (picked at tt), 50 fF on fout" [list - $idle -] uA \
+         "$leaves with the routed logic, tt"] \
     ] \n]
 
 # ---------------------------------------------------------------- area

@@ -52,7 +52,7 @@ The figures below come from `.ci/run` on a clean clone of commit addf525, at the
 | supply_error | at most 3 | 0.668 | C | tt | extracted leaves | met |
 | settle | at most 20 | 10.83 | us | ss_cold, 1 us ramp | extracted leaves | met |
 | count | at most 1 | 0.505 | counts | ff_hot | extracted leaves with the RTL | met |
-| idle_current | at most 12 | 11.42 | uA | tt | extracted leaves with the routed logic | met |
+| idle_current | at most 12 | 11.42 | uA | tt, code 12, 50 fF on fout | extracted leaves with the routed logic | met |
 | regulator_phase_margin | at least 45 | 52.3 | deg | ss_cold | extracted leaves | met |
 | reference_startup | at most 20 | 8.52 | us | ss_cold, 1 us ramp | extracted leaves | met |
 | logic_bench, logic_reset | at most 0 | 0, 0 | failures, outputs | Icarus | RTL around the model | met |
