@@ -445,4 +445,4 @@ The run of the flow bench (`signoff sim signoff/yuctsense.toml flow`, one core) 
 | Worst hold slack | 0.20 ns (fast corner) |
 | Violations | none (routing, antenna, slew, capacitance and fanout) |
 | Run time | 121 s of ORFS on one core |
-| Idle current of the macro with this netlist | 11.42 uA at tt (current bench, extracted leaves, `signoff sim signoff/yuctsense.toml current --corner tt`) |
+| Idle current of the macro with this netlist | 11.484 uA at tt at the picked code 12, 10.927 uA at code 10 (current bench, extracted leaves, `signoff sim signoff/yuctsense.toml current --corner tt`, commit e36dd63) |
