@@ -39,7 +39,7 @@ The macro's pins are listed in the following table. The analog core is the subci
 
 ## 3. Results
 
-The figures below come from `.ci/run` on a clean clone of commit addf525, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Every leaf of the macro runs from its extracted layout, with the hand-written top level around them, and the model rows come from the real-number model fitted at each corner to block benches on those leaves. The run ended in SIGNOFF OPEN for the macro and the ring, with every failure on the pending list, and SIGNOFF PASS for the other blocks and the core, and all four planted faults were caught. The worst corner is given for each row. The datasheet, doc/datasheet.md, gives the characteristics over the corners from the same run, with their plots.
+The figures below, except idle_current, come from `.ci/run` on a clean clone of commit addf525, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Every leaf of the macro runs from its extracted layout, with the hand-written top level around them, and the model rows come from the real-number model fitted at each corner to block benches on those leaves. The run ended in SIGNOFF OPEN for the macro and the ring, with every failure on the pending list, and SIGNOFF PASS for the other blocks and the core, and all four planted faults were caught. The worst corner is given for each row. The datasheet, doc/datasheet.md, gives the characteristics over the corners from the same run, with their plots.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The figures below come from `.ci/run` on a clean clone of commit addf525, at the
 | supply_error | at most 3 | 0.668 | C | tt | extracted leaves | met |
 | settle | at most 20 | 10.83 | us | ss_cold, 1 us ramp | extracted leaves | met |
 | count | at most 1 | 0.505 | counts | ff_hot | extracted leaves with the RTL | met |
-| idle_current | at most 12 | 11.42 | uA | tt, code 12, 50 fF on fout | extracted leaves with the routed logic | met |
+| idle_current | at most 12 | 11.48 | uA | tt, code 12, 50 fF on fout | extracted leaves with the routed logic | met |
 | regulator_phase_margin | at least 45 | 52.3 | deg | ss_cold | extracted leaves | met |
 | reference_startup | at most 20 | 8.52 | us | ss_cold, 1 us ramp | extracted leaves | met |
 | logic_bench, logic_reset | at most 0 | 0, 0 | failures, outputs | Icarus | RTL around the model | met |
@@ -64,6 +64,8 @@ The figures below come from `.ci/run` on a clean clone of commit addf525, at the
 | model_fit_residual | at most 0.2 | 1.30 | C | ss_cold (0.88 at tt) | model | missed, pending |
 | trimmed_error_nominal | at most 2.5 | 16.30 | C | ss_cold, -40 C (4.93 at tt, 4.68 at ff_hot) | extracted leaves | missed, pending |
 | mismatch_trim_error | at most 2.5 | 7.11 | C | tt, worst of 30 samples | extracted leaves | missed, pending |
+
+The idle_current row comes from the current bench of the `.ci/run` of commit 4b0e4d0, after the reference's M1 branch was halved (10.93 uA at code 10, and code 12 is the code that the typical part picks at 25 C). That run's other figures are not used here, because four benches of the macro timed out at tt on a machine that ran two to three times slower than before (design notes, section 5).
 
 signoff's own table marks the macro's figures "on the schematic", although each leaf ran from its extracted layout, as the run folders' netlists show. The view column above, and the datasheet's tables, are read from those netlists. The start-up bench reads the frequency through a 2 us counter gate, because single periods scatter by up to 1 % with the time step, and a 1 us gate read 19.21 us at tt in the run of commit a487b50 (design notes, design failure 2.54).
 

@@ -417,6 +417,8 @@ In the run of commit a487b50 the macro's configuration also ran ringchar at its 
 
 The `.ci/run` of commit cdf434d on a clean clone, with no other work on the machine, took 50 minutes on 8 cores and exited 0 (SIGNOFF OPEN for the macro and the ring, PASS for the other blocks and the core). Its bench times, as benches/times.tcl printed them, were mismatch 4941 s (33 runs), startup 1143 s, model 1106 s, supply 921 s, tempco 819 s, ringchar 620 s (ring configuration), testmode 618 s, current 592 s, ringdrift 288 s, fcode 247 s, regloop 231 s, refstart 227 s, flow 125 s, macro 29 and 22 s (macro and core), logic 12 s and under 10 s for each block bench, 11,961 s or 199.4 CPU-minutes before the faults. The faults' reruns and the layout checks are not in that sum, and the user time of the whole run was not measured, so the budget is not shown met. ringchar's new figures added no simulation (207 s a corner against about 257 s in the run of a487b50).
 
+The `.ci/run` of commit 4b0e4d0 on a clean clone took 100.9 minutes and 524.8 CPU-minutes of user time on 8 cores, and exited 2. The blocks and the core passed as before and ts_ring stayed open on its pending row, but in the macro's configuration tempco, supply and model timed out at tt, testmode at tt and refstart at ff_hot with its 1 ms ramp, and the fault ldo_pair_flavour then had no base value of model_agreement to be caught against. The machine ran the same decks two to three times slower than in the run of cdf434d: macro 64 s against 29 s, ringchar 494 s a corner against 207 s, mismatch 360 s a sample against 150 s. A 2 us whole-macro deck (scratch, tt, code 12) took 47 s alone on the idle machine after that run, against about 28 s at the 14 s a microsecond of section 5.1, and 50 s with the earlier extracted ts_ref, so the redrawn reference did not cause it. The bench times, with the timed-out runs at their time-outs, summed to 26,985 s (449.8 CPU-minutes): mismatch 11,868 s, startup 3155 s, supply 2600 s, tempco 2570 s, model 2353 s, current 1420 s with its two decks at once, testmode 918 s, fcode 571 s, ringdrift 522 s, regloop 506 s, flow 271 s, refstart 140 s, macro 64 s, logic 21 s and refop 6 s. The macro's configuration now sets patience = 3, which triples every time-out. The rows that figures of that run gave are the same as those of the benches run alone: idle_current 11.484 uA at code 12, trimmed_error_nominal 4.90, 16.41 and 4.57 C, mismatch_trim_error 2.59 to 6.95 C over 30 samples, ring_drift 0.0310 %/C at ff_hot.
+
 ### 5.1 Attempts on the CPU budget
 
 The bench times that the .ci/run of commit fb6db7f printed sum to 11,795 s, 196.6 CPU-minutes, within the budget of 200, but those of bef0aaa, with the same benches, sum to 218.8, with 204.1 CPU-minutes of user time for the whole run including layout, checks and unit tests. The trim's 163 s a sample is still five times its share of about 30 s, and the total moves by about 10 % from run to run on this machine. A whole-macro read costs about 14 s of one core for each simulated microsecond at tt (scratch run of the mismatch deck at 125 C, KLU, one thread). Of its 13.5 s of analysis, 10.1 s is device evaluation, where the reference's and the trim mirror's unit arrays hold 426 of the 580 transistors, 112 of them dummies, and each time point takes about six Newton iterations with a quarter of the points rejected. Each read needs about 1 us for the regulator to settle (design failure 2.49), so a sample's five reads cannot come near 30 s.
