@@ -417,7 +417,7 @@ In the run of commit a487b50 the macro's configuration also ran ringchar at its 
 
 The `.ci/run` of commit cdf434d on a clean clone, with no other work on the machine, took 50 minutes on 8 cores and exited 0 (SIGNOFF OPEN for the macro and the ring, PASS for the other blocks and the core). Its bench times, as benches/times.tcl printed them, were mismatch 4941 s (33 runs), startup 1143 s, model 1106 s, supply 921 s, tempco 819 s, ringchar 620 s (ring configuration), testmode 618 s, current 592 s, ringdrift 288 s, fcode 247 s, regloop 231 s, refstart 227 s, flow 125 s, macro 29 and 22 s (macro and core), logic 12 s and under 10 s for each block bench, 11,961 s or 199.4 CPU-minutes before the faults. The faults' reruns and the layout checks are not in that sum, and the user time of the whole run was not measured, so the budget is not shown met. ringchar's new figures added no simulation (207 s a corner against about 257 s in the run of a487b50).
 
-The `.ci/run` of commit 4b0e4d0 on a clean clone took 100.9 minutes and 524.8 CPU-minutes of user time on 8 cores, and exited 2. The blocks and the core passed as before and ts_ring stayed open on its pending row, but in the macro's configuration tempco, supply and model timed out at tt, testmode at tt and refstart at ff_hot with its 1 ms ramp, and the fault ldo_pair_flavour then had no base value of model_agreement to be caught against. The machine ran the same decks two to three times slower than in the run of cdf434d: macro 64 s against 29 s, ringchar 494 s a corner against 207 s, mismatch 360 s a sample against 150 s. A 2 us whole-macro deck (scratch, tt, code 12) took 47 s alone on the idle machine after that run, against about 28 s at the 14 s a microsecond of section 5.1, and 50 s with the earlier extracted ts_ref, so the redrawn reference did not cause it. The bench times, with the timed-out runs at their time-outs, summed to 26,985 s (449.8 CPU-minutes): mismatch 11,868 s, startup 3155 s, supply 2600 s, tempco 2570 s, model 2353 s, current 1420 s with its two decks at once, testmode 918 s, fcode 571 s, ringdrift 522 s, regloop 506 s, flow 271 s, refstart 140 s, macro 64 s, logic 21 s and refop 6 s. The macro's configuration now sets patience = 3, which triples every time-out. The rows that figures of that run gave are the same as those of the benches run alone: idle_current 11.484 uA at code 12, trimmed_error_nominal 4.90, 16.41 and 4.57 C, mismatch_trim_error 2.59 to 6.95 C over 30 samples, ring_drift 0.0310 %/C at ff_hot.
+The `.ci/run` of commit 4b0e4d0 on a clean clone took 100.9 minutes and 524.8 CPU-minutes of user time on 8 cores, and exited 2. The blocks and the core passed as before and ts_ring stayed open on its pending row, but in the macro's configuration tempco, supply and model timed out at tt, testmode at tt and refstart at ff_hot with its 1 ms ramp, and the fault ldo_pair_flavour then had no base value of model_agreement to be caught against. The machine ran the same decks two to three times slower than in the run of cdf434d: macro 64 s against 29 s, ringchar 494 s a corner against 207 s, mismatch 360 s a sample against 150 s. A 2 us whole-macro deck (scratch, tt, code 12) took 47 s alone on the idle machine after that run, against about 28 s at the 14 s a microsecond of section 5.1, and 50 s with the earlier extracted ts_ref, so the redrawn reference did not cause it. The bench times, with the timed-out runs at their time-outs, summed to 26,985 s (449.8 CPU-minutes): mismatch 11,868 s, startup 3155 s, supply 2600 s, tempco 2570 s, model 2353 s, current 1420 s with its two decks at once, testmode 918 s, fcode 571 s, ringdrift 522 s, regloop 506 s, flow 271 s, refstart 140 s, macro 64 s, logic 21 s and refop 6 s. The macro's configuration now sets patience = 3, which triples every time-out. Run alone afterwards at tt with `signoff sim` (four or six runs at a time on the same machine), model, tempco and supply ended in 11.4 minutes, testmode in 11.3 minutes with a count error of 0.068 counts, and refstart at ff_hot in 4.4 minutes; the model bench read model_agreement 0.829 C at tt, against 0.664 C in the run of addf525, with trim_error 5.323 C and model_fit_residual 0.879 C as before, and its whole macro read 5.60 C at -40 C. A model run at tt on the reference before this change, started to tell whether that 0.17 C comes from it, timed out at its 15 minutes and gave nothing. The rows that figures of that run gave are the same as those of the benches run alone: idle_current 11.484 uA at code 12, trimmed_error_nominal 4.90, 16.41 and 4.57 C, mismatch_trim_error 2.59 to 6.95 C over 30 samples, ring_drift 0.0310 %/C at ff_hot.
 
 ### 5.1 Attempts on the CPU budget
 
